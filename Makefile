@@ -4,7 +4,7 @@ CORNER ?= tt
 
 include rtl/Makefile.inc
 
-.PHONY: all setup build budget sim test clean
+.PHONY: all setup build budget layout sim crossed test clean
 
 all: build
 
@@ -16,7 +16,20 @@ setup:
 	done
 
 # BUILD
-build: ctrl
+build: ctrl layout
+
+# LAYOUT
+# Each drawn cell is one Magic script under layout/, run in build/layout.
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 \
+		|| { tail -n 20 $*.log >&2; exit 1; }
+	test -s $@
 
 budget:
 	$(PYTHON) budget/nilecho_budget.py
@@ -27,6 +40,11 @@ sim: build
 	$(SIGNOFF) sim signoff/nilecho.toml cycle --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim signoff/nilecho.toml ac --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim signoff/nilecho.toml noise --corner $(CORNER) --samples 0
+
+# CROSSED CORNERS
+# Every bench once at the crossings that the specification's ranges allow, outside CI.
+crossed: build
+	$(PYTHON) crossed/crossed.py --jobs 4 --output doc/crossed_corners.md
 
 # TESTS AND SIGN-OFF
 test: setup build budget

@@ -64,5 +64,22 @@ alter vg0 dc = 0
 ac dec 50 100k 500meg
 let gain = vdb(out) - vdb(inp)
 meas ac gainm12_db find gain at=5e6
+
+* SUPPLY TO OUT AT 24 DB
+* Referred to the input by the signal gain from the source, the same path that noise
+* is referred through.
+alter vg1 dc = $supply
+alter vg0 dc = $supply
+ac lin 3 4.9meg 5.1meg
+meas ac signal_at find vm(out) at=5e6
+set signal_at = $&signal_at
+alter @vs[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 3 4.9meg 5.1meg
+meas ac supply_at find vm(out) at=5e6
+let supply_out_db = db(supply_at)
+let supply_in_db = db(supply_at / $signal_at)
+echo "supply_out_db = $&supply_out_db"
+echo "supply_in_db = $&supply_in_db"
 .endc
 .end

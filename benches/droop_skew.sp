@@ -1,5 +1,7 @@
-Nilecho droop_skew: held output when the hold gate opens after the aux turns off
+Nilecho droop_skew: held output when the hold gate's drive is slowed by a heavy az load
+.include cells/nilecho_lna.sp
 .include benches/bench_parts.sp
+.param azload = 150f
 
 * SUPPLIES AND PINS
 Vdd vdd 0 {vdd}
@@ -18,35 +20,36 @@ Vs src 0 0
 Xtd src inp bench_transducer
 CL out 0 0.5p
 
-* LEAVES, WIRED AS IN NILECHO_LNA
-* The switch array, the reset gate and the hold gate get az and azb through a kit
-* delay cell each, so at tx
-* falling the aux turns off and its pull-up acts before the hold gate
-* opens.
-Xctrl en tx gain1 gain0 az azb ga gab gb gbb auxon auxonb pd pdb vdd 0 nilecho_ctrl
-Xbias vbn vcn vcp vbaux pd pdb vdd 0 nilecho_bias
-Xvref vref pd pdb vdd 0 nilecho_vref
-Xfb inp vgn vgp out vbn vref az_late azb_late ga gab gb gbb vdd 0 nilecho_fbarray
-Xota vgn vgp out vcn vcp vbn azo az_late azb_late vdd 0 nilecho_ota
-Xaux out vref azo vbaux auxon auxonb vdd 0 nilecho_aux
-Xlate_az az 0 0 vdd vdd az_late sky130_fd_sc_hd__dlygate4sd3_1
-Xlate_azb azb 0 0 vdd vdd azb_late sky130_fd_sc_hd__dlygate4sd3_1
-Cwaz az 0 10f
-Cwazb azb 0 10f
-Cwazo azo 0 5f
-Cwout out 0 20f
+Xdut inp out vref tx en gain1 gain0 vdd 0 nilecho_lna
+
+* ROUTING LOAD ON THE HOLD GATE'S DRIVE
+* With a separate aux enable, a load like this opened the hold gate after the aux let go.
+Cskew xdut.az 0 {azload}
+Cskewb xdut.azb 0 {azload}
 
 .control
-save out az az_late auxon
+save out vdd tx xdut.az xdut.azb xdut.vgp xdut.xaux.closed
 tran 2n 212u 0 50n
 meas tran out_hold find v(out) at=11.9u
 let shift = abs(v(out) - out_hold)
 meas tran droop_v max shift from=13u to=212u
 let droop_mv = droop_v * 1e3
 echo "droop_mv = $&droop_mv"
-meas tran auxon_fall when v(auxon) = 0.9 fall=1 from=11.5u
-meas tran hold_open when v(az_late) = 0.9 fall=1 from=11.5u
-let skew_ns = (hold_open - auxon_fall) * 1e9
-echo "skew_ns = $&skew_ns"
+
+* ORDER AT TX FALLING
+* Each half of the hold gate counts as open once its gate is 0.3 V past vgp, and the
+* aux as released once its tail switch gate is down to vdd/2.
+let half = v(vdd)[0] / 2
+meas tran tx_fall when v(tx) = half fall=1 from=11.9u
+let n_drive = v(xdut.az) - v(xdut.vgp)
+let p_drive = v(xdut.vgp) - v(xdut.azb)
+meas tran n_open when n_drive = 0.3 fall=1 from=11.9u
+meas tran p_open when p_drive = 0.3 fall=1 from=11.9u
+meas tran aux_off when v(xdut.xaux.closed) = half fall=1 from=11.9u
+let hold_open = max(n_open, p_open)
+let hold_delay_ns = (hold_open - tx_fall) * 1e9
+let margin_ns = (aux_off - hold_open) * 1e9
+echo "hold_delay_ns = $&hold_delay_ns"
+echo "margin_ns = $&margin_ns"
 .endc
 .end

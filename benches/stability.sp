@@ -19,12 +19,12 @@ Xtd src inp bench_transducer
 CL out 0 0.5p
 
 * LEAVES, WIRED AS IN NILECHO_LNA WITH TWO BREAKS
-Xctrl en tx gain1 gain0 az azb ga gab gb gbb auxon auxonb pd pdb vdd 0 nilecho_ctrl
+Xctrl en tx gain1 gain0 az azb ga gab gb gbb pd pdb vdd 0 nilecho_ctrl
 Xbias vbn vcn vcp vbaux pd pdb vdd 0 nilecho_bias
 Xvref vref pd pdb vdd 0 nilecho_vref
 Xfb inp vgn vgp out vbn vref az azb ga gab gb gbb vdd 0 nilecho_fbarray
 Xota vgn vgp ota_out vcn vcp vbn hold_in az azb vdd 0 nilecho_ota
-Xaux out vref aux_out vbaux auxon auxonb vdd 0 nilecho_aux
+Xaux out vref aux_out vbaux az azb pdb vdd 0 nilecho_aux
 Cwaz az 0 10f
 Cwazb azb 0 10f
 Cwazo aux_out 0 5f

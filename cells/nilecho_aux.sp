@@ -1,4 +1,4 @@
-.subckt nilecho_aux out vref azo vbaux auxon auxonb vdd vss
+.subckt nilecho_aux out vref azo vbaux az azb pdb vdd vss
 
 * INPUT PAIR
 * 40 um2 each, long because the pair's output conductance sets the gain
@@ -15,11 +15,23 @@ XMlo azo mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=
 XMtail sink vbaux vss vss sky130_fd_pr__nfet_01v8 w=21 l=2 nf=4 ad=3.045 as=4.567 pd=22.16 ps=33.24
 * The tail is switched at its drain, so its gate stays on vbaux and turns on without charge sharing.
 * about 1 mV of drop at 8 uA
-XMon tail auxon sink vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMon tail closed sink vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* HOLD GATE SENSE
+* The aux runs while either half of the hold gate can still conduct, read from the
+* hold gate's own az and azb, so no cell delay sets the order at tx falling.
+* closed = az | ~azb. The az inverter switches low and the nand's azb input high, each
+* beyond the level at which its half of the hold gate is already off.
+XMsin azn az vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, trips near 0.5 V
+XMsip azn az vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsna closed azn nand vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak stack, trips high
+XMsnb nand azb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMspa closed azn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMspb closed azb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AZO PULL-UP
-* The pull-up is kept weak on purpose. It turns on at tx falling together with the opening
-* hold gate in no fixed order, and a strong one would put charge on the held vgp.
-* at most 0.92 uA, so under 0.2 fC in 200 ps
-XMpu azo auxon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* at most 0.92 uA, parks azo at vdd in receive
+XMpu azo closed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* In power-down the hold gate is closed, so this one takes azo and vgp to vdd.
+XMpd azo pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends nilecho_aux

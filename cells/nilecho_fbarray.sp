@@ -13,10 +13,10 @@ XRtx inp rtx vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm, 10 % of the bu
 XMtx rtx az vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 500 Ohm, small against XRtx
 
 * NMOS HALF
-XCin inp vgn sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=16 $ Ci/2, 16 units of 78 fF, budget ci_pf 2.50 and cu_ff 78.1
-XCfn out vgn sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=1 $ base Cf/2, ratio 16
-XCan out nan sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=7 $ group A, ratio 2
-XCbn out nbn sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=56 $ group B, ratio 1/4
+XCin vgn inp sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=16 $ Ci/2, 16 units of 78 fF, budget ci_pf 2.50 and cu_ff 78.1
+XCfn vgn out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=1 $ base Cf/2, ratio 16
+XCan nan out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=7 $ group A, ratio 2
+XCbn nbn out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=56 $ group B, ratio 1/4
 * Each gain switch is a tee. Off, its middle node sits on vbn, the level vgn was
 * reset to, so the inner half sees almost no Vds while a large echo drives the
 * dropped plates below vss.
@@ -26,16 +26,22 @@ XMSAN mida gab vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMGBN1 nbn gb midb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.5 ps=33.5 $ static, 600 Ohm for the pair, the -12 dB loop keeps 60 degrees
 XMGBN2 midb gb vgn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.5 ps=33.5
 XMSBN midb gbb vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTAN nan az vgn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ transmit switch, small for low injection
-XMTBN nbn az vgn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmit switch, 4.4 pF in 20 ns
+* The transmit switches are tees too, with the middle node on vbn in receive, because a
+* rail-to-rail echo takes the dropped plates past the rails.
+XMTAN1 nan az mtan vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ transmit switch, small for low injection
+XMTAN2 mtan az vgn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSTAN mtan azb vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the middle node only
+XMTBN1 nbn az mtbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmit switch, 4.4 pF in 60 ns through the pair
+XMTBN2 mtbn az vgn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half width, the small middle node sends most of its charge to vgn
+XMSTBN mtbn azb vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDAN vgn azb vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.5 ps=1.5 $ dummy, the minimum width near half of 0.5 x 0.5
-XMDBN vgn azb vgn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy
+XMDBN vgn azb vgn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, the inner switch's size
 
 * PMOS HALF
-XCip inp vgp sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=16 $ Ci/2
-XCfp out vgp sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=1 $ base Cf/2
-XCap out nap sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=7 $ group A
-XCbp out nbp sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=56 $ group B
+XCip vgp inp sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=16 $ Ci/2
+XCfp vgp out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=1 $ base Cf/2
+XCap nap out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=7 $ group A
+XCbp nbp out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=56 $ group B
 * Tees again. The middle node sits on vref, so neither half of the inner gate
 * turns on while the dropped plates swing above vdd.
 XMGAPN1 nap ga mpa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ transmission gates, two in series, vgp up to 1.45 V
@@ -48,10 +54,16 @@ XMGBPP1 nbp gbb mpb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 
 XMGBPN2 mpb gb vgp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.5 ps=33.5
 XMGBPP2 mpb gbb vgp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56
 XMSBP mpb gbb vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTAPN nap az vgp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ transmit switch
-XMTAPP nap azb vgp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTBPN nbp az vgp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmit switch
-XMTBPP nbp azb vgp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTAPN1 nap az mtap vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ transmit tee, middle node on vref in receive
+XMTAPP1 nap azb mtap vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTAPN2 mtap az vgp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTAPP2 mtap azb vgp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSTAP mtap azb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTBPN1 nbp az mtbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmit tee
+XMTBPP1 nbp azb mtbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTBPN2 mtbp az vgp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half width as on vgn
+XMTBPP2 mtbp azb vgp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSTBP mtbp azb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDAPN vgp azb vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.5 ps=1.5 $ dummies, half the channel of each switch
 XMDAPP vgp az vgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.5 ps=1.5
 XMDBPN vgp azb vgp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -64,5 +76,9 @@ Cwnan nan vss 5f $ estimated wire load
 Cwnbn nbn vss 10f $ estimated wire load
 Cwnap nap vss 5f $ estimated wire load
 Cwnbp nbp vss 10f $ estimated wire load
+* Top plates sit on the held and group nodes, so out couples to vgn and vgp only where
+* its met3 straps pass the held units' met4 straps.
+Cwon out vgn 2f $ estimated wire load, out to held node
+Cwop out vgp 2f $ estimated wire load, out to held node
 
 .ends nilecho_fbarray

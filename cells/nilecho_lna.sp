@@ -1,7 +1,7 @@
 .subckt nilecho_lna inp out vref tx en gain1 gain0 vdd vss
 
 * CONTROL
-Xctrl en tx gain1 gain0 az azb ga gab gb gbb auxon auxonb pd pdb vdd vss nilecho_ctrl
+Xctrl en tx gain1 gain0 az azb ga gab gb gbb pd pdb vdd vss nilecho_ctrl
 
 * BIAS AND REFERENCE
 Xbias vbn vcn vcp vbaux pd pdb vdd vss nilecho_bias
@@ -10,7 +10,7 @@ Xvref vref pd pdb vdd vss nilecho_vref
 * SIGNAL PATH
 Xfb inp vgn vgp out vbn vref az azb ga gab gb gbb vdd vss nilecho_fbarray
 Xota vgn vgp out vcn vcp vbn azo az azb vdd vss nilecho_ota
-Xaux out vref azo vbaux auxon auxonb vdd vss nilecho_aux
+Xaux out vref azo vbaux az azb pdb vdd vss nilecho_aux
 
 * WIRE LOADS
 Cwaz az vss 10f $ estimated wire load

@@ -5,7 +5,7 @@ import sys
 
 TOP = "nilecho_ctrl"
 INPUTS = ["en", "tx", "gain1", "gain0"]
-OUTPUTS = ["az", "azb", "ga", "gab", "gb", "gbb", "auxon", "auxonb", "pd", "pdb"]
+OUTPUTS = ["az", "azb", "ga", "gab", "gb", "gbb", "pd", "pdb"]
 SUPPLIES = ["vdd", "vss"]
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 

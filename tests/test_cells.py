@@ -58,7 +58,7 @@ def test_control_netlist_holds_kit_cells_only():
         text = handle.read()
     assert text.splitlines()[0].split()[1:] == [
         "nilecho_ctrl", "en", "tx", "gain1", "gain0", "az", "azb", "ga", "gab", "gb", "gbb",
-        "auxon", "auxonb", "pd", "pdb", "vdd", "vss",
+        "pd", "pdb", "vdd", "vss",
     ]
     assert cell_faults(text) == []
     instances = [line.split()[-1] for line in text.splitlines() if line.lower().startswith("x")]
@@ -79,7 +79,6 @@ def leaf_instances(path, renames):
 
 @pytest.mark.parametrize("bench,renames", [
     ("stability.sp", {"ota_out": "out", "hold_in": "azo", "aux_out": "azo", "0": "vss"}),
-    ("droop_skew.sp", {"az_late": "az", "azb_late": "azb", "0": "vss"}),
 ])
 def test_bench_wiring_follows_the_top_level(bench, renames):
     top = leaf_instances(os.path.join(ROOT, "cells", "nilecho_lna.sp"), {})
