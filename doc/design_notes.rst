@@ -96,3 +96,37 @@ was not the cause, because at turn-off the aux's own mirror output pulls azo up 
 moment. The aux now follows tx through two kit delay cells in the control, so the hold gate
 opens 0.2 to 0.45 ns before the aux turns off, even with the bench's extra delay, and droop
 is 41.5 mV.
+
+Droop rose with the transmit tees
+---------------------------------
+
+With the transmit switches made into tees for DR13, ``signoff sim`` of the droop bench at
+ff_hot, 85 C, 1.98 V gave 55.5 mV, up from 41.1 mV. A run with the old array and the new aux
+gave 41.1 mV, and one with the new array and the old aux 51.0 mV, so the array was the main
+cause. At tx falling the inner switch of each tee has a node of a few femtofarads on one side
+and the held gate on the other, so most of its channel charge goes to the held gate. The
+inner switches on vgn and vgp are now half as wide (0.5/0.5), and the same run gives 43.3 mV.
+
+Standby current in the kit's delay cell
+---------------------------------------
+
+DR17 found 1.57 uA with en low at ss, 0 C, 1.98 V. A run of one sky130_fd_sc_hd__dlygate4sd3_1
+alone in ngspice, with the kit's ss models and the start-up settings that signoff uses,
+drew 0.786 uA with its input low and 0.786 uA with it high. In each state one off
+pfet_01v8_hvt of W 0.42 um and L 0.5 um (X1 or X6 in the kit's netlist) carries all of it,
+with its gate at vdd. With ngspice's model check on, the same run stops, because that bin of
+the ss model has negative Dsub and Pclm. signoff's start-up turns the check off, so the bin
+runs and gives a current that rises as the die cools. The cause is the kit's model, and two
+such cells gave the 1.57 uA. The delay cells left the control with the DR15 fix, and the
+standby bench at that crossing now reads 0.00018 uA.
+
+Supply rejection of the held gates
+----------------------------------
+
+vgp is held by charge against ground, so M4's Vsg follows vdd one to one, and the loop
+turns that into 6.5 to 7.0 mV of output per mV of supply (``signoff sim`` of supply_step at
+the five corners). A capacitor from vgp to vdd moves vgp with vdd by its share k of the
+gate's capacitance, and cuts the shift by the same share. Halving the shift needs k of about
+0.5, that is about 1.7 pF more on vgp, which divides the signal at the gate by two and roughly
+doubles the OTA's input-referred noise. Neither noise nor bandwidth has that margin, so we
+kept the topology and publish the figures as rows instead.

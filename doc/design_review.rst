@@ -125,3 +125,58 @@ own rows at the droop row's conditions (85 C, every process and supply corner).
      - serious
      - inp also sees 20 kOhm to vss in transmit, and tx must stay high 3 us after a burst.
      - droop_burst
+
+Review of the first whole circuit
+---------------------------------
+
+A review of the landed schematic ran each case below with ``signoff sim`` and found five
+more faults. Each case was run again here on the landed circuit before its fix, and the
+figures in the second column are from those runs (schematic, ngspice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - An echo of 282 mV at the pin drives out from rail to rail at 24 dB. The dropped plates
+       go past the rails, and the plain transmit switches conduct out of the held gates. Droop
+       was 167 mV at ff_hot, 85 C, 1.98 V.
+     - serious
+     - The transmit switches are tees like the gain switches, with their middle nodes on vbn
+       and vref in receive. The inner switch on each held gate is half as wide, because the
+       small middle node sends most of its channel charge to the held side.
+     - droop_rail, with rail_pin holding the echo above 200 mV at the pin
+   * - DR14
+     - The held gates give almost no supply rejection. vdd to out is 6.4 V/V at 5 MHz at tt
+       (-6.9 dB referred to the input), and a 10 mV vdd step in receive moves out by 68 mV.
+     - serious
+     - No fix inside this topology (see the design notes). The figures are rows, and the
+       README states the supply that keeps every row met.
+     - supply_in_band, supply_step
+   * - DR15
+     - The aux was released after the hold gate only through two kit delay cells, which a
+       placer may remove. Without them and with 150 fF on az, droop was 52.8 mV at ff_hot,
+       85 C, 1.98 V.
+     - serious
+     - The aux reads az and azb at the hold gate and runs while either half of the hold gate
+       can conduct. The control has no delay cells left.
+     - droop_skew and release_order, each with 150 fF and 600 fF on az and azb
+   * - DR16
+     - The MIM units faced the held gates with their met3 plates. With 20 fF from out to each
+       held node, the 24 dB gain was 21.5 dB at ff_hot.
+     - serious
+     - Top plates on vgn, vgp and the group nodes, met3 on inp and out, in the schematic and
+       the drawing. The schematic carried 2 fF from out to each held node until extraction.
+     - gain and gain_mismatch on the extracted array, and the array's own ratio row
+   * - DR17
+     - Standby current was 1.57 uA at ss, 0 C, 1.98 V and 0.0018 uA at ff_hot.
+     - moderate
+     - A one-cell run traced it to the kit's ss model of pfet_01v8_hvt inside the delay cells
+       (see the design notes). The delay cells left the control with DR15, and standby at that
+       crossing is now 0.00018 uA.
+     - standby_corners, and the crossed-corner table
