@@ -11,7 +11,7 @@ all: build
 # SET-UP
 setup:
 	$(PYTHON) -m pip install --quiet pytest numpy
-	@for tool in ngspice yosys $(SIGNOFF); do \
+	@for tool in ngspice yosys magic $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 

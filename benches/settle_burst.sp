@@ -17,7 +17,7 @@ Xg0 gain0_edge gain0 vdrv 0 bench_drive
 * SOURCE AND LOAD
 * Five whole cycles at 5 MHz, scaled so the pin reaches 0.9 V while the
 * motional branch rings up.
-.param burst_amplitude = 1.0
+.param burst_amplitude = 1.05
 Bs src 0 v = (time >= 11u && time < 12u) ? burst_amplitude * sin(2 * pi * 5e6 * (time - 11u)) : 0
 Xtd src inp bench_transducer
 CL out 0 0.5p

@@ -21,10 +21,12 @@ XCbn nbn out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=56 $ group B, ratio 1/4
 * reset to, so the inner half sees almost no Vds while a large echo drives the
 * dropped plates below vss.
 XMGAN1 nan ga mida vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static, two in series before 0.6 pF
-XMGAN2 mida ga vgn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGAN2 vgn ga mida vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ vgn on the shared middle drain only
 XMSAN mida gab vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the middle node only
-XMGBN1 nbn gb midb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.5 ps=33.5 $ static, 600 Ohm for the pair, the -12 dB loop keeps 60 degrees
-XMGBN2 midb gb vgn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.5 ps=33.5
+XMGBN1 nbn gb midb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56 $ static, 750 Ohm for the pair, the -12 dB loop keeps 60 degrees
+* Junction leakage on vgn sets most of the droop at 85 C, so the inner half is narrow and
+* vgn sits on its one shared drain.
+XMGBN2 vgn gb midb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMSBN midb gbb vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The transmit switches are tees too, with the middle node on vbn in receive, because a
 * rail-to-rail echo takes the dropped plates past the rails.
@@ -46,14 +48,18 @@ XCbp nbp out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=56 $ group B
 * turns on while the dropped plates swing above vdd.
 XMGAPN1 nap ga mpa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ transmission gates, two in series, vgp up to 1.45 V
 XMGAPP1 nap gab mpa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ pfet at twice the width for equal drive
-XMGAPN2 mpa ga vgp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGAPN2 vgp ga mpa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMGAPP2 mpa gab vgp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-XMSAP mpa gab vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the middle node only
-XMGBPN1 nbp gb mpb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.5 ps=33.5 $ 600 Ohm for the pair with the pfets
+XMSAP mpa gab vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the middle node only
+XMGBPN1 nbp gb mpb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56 $ 750 Ohm for the pair with the pfets
 XMGBPP1 nbp gbb mpb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56
-XMGBPN2 mpb gb vgp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.5 ps=33.5
+* The pfet junctions on vgp leak towards vdd and offset the nfet ones, so only the nfet
+* half is narrowed.
+XMGBPN2 vgp gb mpb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMGBPP2 mpb gbb vgp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56
-XMSBP mpb gbb vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A rail-to-rail echo takes the dropped plate 0.4 V above vdd, and the outer pfet then
+* drives mpb. The holder keeps mpb under vdd, or the inner pfet turns on into vgp.
+XMSBP mpb gbb vref vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XMTAPN1 nap az mtap vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ transmit tee, middle node on vref in receive
 XMTAPP1 nap azb mtap vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTAPN2 mtap az vgp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -68,17 +74,5 @@ XMDAPN vgp azb vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1
 XMDAPP vgp az vgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.5 ps=1.5
 XMDBPN vgp azb vgp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDBPP vgp az vgp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* WIRE LOADS
-Cwvgn vgn vss 20f $ estimated wire load
-Cwvgp vgp vss 20f $ estimated wire load
-Cwnan nan vss 5f $ estimated wire load
-Cwnbn nbn vss 10f $ estimated wire load
-Cwnap nap vss 5f $ estimated wire load
-Cwnbp nbp vss 10f $ estimated wire load
-* Top plates sit on the held and group nodes, so out couples to vgn and vgp only where
-* its met3 straps pass the held units' met4 straps.
-Cwon out vgn 2f $ estimated wire load, out to held node
-Cwop out vgp 2f $ estimated wire load, out to held node
 
 .ends nilecho_fbarray

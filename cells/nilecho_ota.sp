@@ -24,9 +24,4 @@ XMHP vgp azb azo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XMHND vgp azb vgp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy
 XMHPD vgp az vgp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy
 
-* WIRE LOADS
-Cwn1 n1 vss 10f $ estimated wire load
-Cwp1 p1 vss 10f $ estimated wire load
-Cwout out vss 20f $ estimated wire load
-
 .ends nilecho_ota

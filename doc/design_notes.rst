@@ -130,3 +130,45 @@ gate's capacitance, and cuts the shift by the same share. Halving the shift need
 0.5, that is about 1.7 pF more on vgp, which divides the signal at the gate by two and roughly
 doubles the OTA's input-referred noise. Neither noise nor bandwidth has that margin, so we
 kept the topology and publish the figures as rows instead.
+
+Droop of 58.7 mV on the extracted array
+---------------------------------------
+
+The first drawing of the feedback array placed every switch as one-finger copies, each with
+its own source and drain, and the whole LNA on the extracted netlists gave 58.7 mV of droop
+at ff_hot, 85 C, 1.98 V (``signoff sim`` of the droop bench). Runs of that netlist with one
+junction scaled at a time showed the cause. n-type diffusion on vgn and vgp leaks to the
+substrate and sets the droop, while p-type diffusion on vgp leaks towards vdd and offsets part
+of it. Halving the n diffusion on vgn gave 45 mV, and halving the p diffusion on vgp gave
+73 mV. The inner gain switches on the held nodes are now narrower multi-finger devices with
+the held node on their shared middle drain only, which took the n diffusion on each held node
+from 7.8 to 3.1 um2. The outer halves are wider, so the -12 dB loop keeps its margin.
+
+Extraction counts held-node junctions twice
+-------------------------------------------
+
+The extracted netlist gives a dummy whose drain and source are both on vgn the whole net's
+diffusion on one terminal (``as=3.1336`` on a 0.5 um device), while every other device on vgn
+keeps its own share. Every held node carries about twice its junctions, n and p alike, and
+because the p junctions on vgp offset the n ones, the droop rows read low. A run of the droop
+deck on the extracted netlist with those terminals given back their own share (the
+``junctions`` bench) gives 19.1 mV at ff_hot, 85 C, 1.98 V, where the droop row reads about
+11 mV. The droop_junctions row holds that run to the same 50 mV, and the item stands in
+``signoff/pending`` as a fault of the tool.
+
+A rail-to-rail echo at the fs and ff corners
+--------------------------------------------
+
+The first ``make crossed`` run gave 451 mV of droop after the rail-to-rail echo at fs, 85 C,
+1.98 V and 531 mV at ff with high passives. An integration of each device's current over the
+echo found 76 fC through the inner pfet of the vgp-side group B tee. The dropped plate rose
+0.4 V above vdd, the wide outer pfet conducted into the middle node mpb, and the 1 um holder
+could not keep mpb below vdd, so the inner pfet turned on into vgp. The holder on mpb is now
+16 um wide and the one on mpa 4 um, and the schematic gives 24 mV at fs and 40 mV at ff with
+high passives.
+
+Burst under 0.9 V at the pin
+----------------------------
+
+At ss with low passives the 1.0 V burst source gave 0.899 V at the pin, just under the
+burst_pin row. The source is now 1.05 V, which gives 0.949 V there.
