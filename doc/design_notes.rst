@@ -152,8 +152,8 @@ diffusion on one terminal (``as=3.1336`` on a 0.5 um device), while every other 
 keeps its own share. Every held node carries about twice its junctions, n and p alike, and
 because the p junctions on vgp offset the n ones, the droop rows read low. A run of the droop
 deck on the extracted netlist with those terminals given back their own share (the
-``junctions`` bench) gives 19.1 mV at ff_hot, 85 C, 1.98 V, where the droop row reads about
-11 mV. The droop_junctions row holds that run to the same 50 mV, and the item stands in
+``junctions`` bench) gives 19.1 mV at ff_hot, 85 C, 1.98 V, where the droop row reads
+10.1 mV. The droop_junctions row holds that run to the same 50 mV, and the item stands in
 ``signoff/pending`` as a fault of the tool.
 
 A rail-to-rail echo at the fs and ff corners
@@ -172,3 +172,14 @@ Burst under 0.9 V at the pin
 
 At ss with low passives the 1.0 V burst source gave 0.899 V at the pin, just under the
 burst_pin row. The source is now 1.05 V, which gives 0.949 V there.
+
+Crossed corners on the extracted cells
+--------------------------------------
+
+The last ``make crossed`` run (128 runs of ``signoff sim``, the OTA and the array from their
+extracted layouts) met every row at all eight crossings. The smallest margins were the aux
+loop's phase margin, 46.2 degrees at fs, 0 C, 1.62 V, the noise, 10.3 uVrms at ff, 85 C,
+1.62 V, and droop after the rail-to-rail echo, 34.2 mV at sf, 85 C, 1.62 V. Two settling
+rows at fs, 0 C first came back as not measured, because signoff takes an error under 1 mV
+printed in mV as a missing prefix. The settling benches now say that error_mv is printed as
+it is.

@@ -59,7 +59,7 @@ make test    # unit tests, the error budget, then signoff run on each configurat
 
 `make layout` draws the OTA and the feedback array into `build/layout/` with Magic, and
 `make test` runs it first. `make crossed` runs every bench once at the crossed corners, which
-takes about half an hour on 8 cores and is not part of CI.
+takes about 40 minutes with its four parallel jobs and is not part of CI.
 
 `make test` needs `signoff`, the project's sign-off command, on the PATH with ngspice, Yosys,
 Magic and the sky130A kit. Its last line is the verdict, and only SIGNOFF PASS means signed off.
@@ -106,8 +106,9 @@ below at every corner, and every other row assumes a supply that meets these rul
 | vdd to out at 5 MHz, referred to the input | at most -6 dB |
 | Output shift per mV of vdd step in receive | at most 7.5 mV/mV |
 
-- From tx falling to the end of receive, vdd must not step or drift by more than 2 mV. At
-  7.5 mV/mV that adds at most 15 mV to the worst droop figure, which stays under 50 mV.
+- From tx falling to the end of receive, vdd must not step or drift by more than 1 mV. At
+  7.5 mV/mV that adds at most 7.5 mV to the worst droop figure of any run, 34 mV after the
+  rail-to-rail echo at the crossed corners, which stays under 50 mV.
 - Supply ripple from 2.5 to 7.5 MHz must stay under 12 uVrms. Referred to the input at -6 dB
   it then adds at most 6 uVrms, which keeps the worst noise figure under 12 uVrms.
 
