@@ -29,7 +29,44 @@ the other cells from their schematics with estimated wire loads. signoff labels 
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-ROWS
+| gain | at least 22.5, at most 25.5 dB | 23.7 dB | ff_hot |
+| bandwidth | at least 10 MHz | 23.8 MHz | ss_hot |
+| noise | at most 12 uV | 10.2 uV | ff_hot |
+| settle_steady | at most 20 mV | 7.52 mV | ss_cold |
+| settle_ramp | at most 20 mV | 4.83 mV | ss_cold |
+| settle_burst | at most 20 mV | 2.96 mV | ss_cold |
+| droop | at most 50 mV | 10.1 mV | ff_hot temp=85 vdd=1.98 |
+| rx_power | at most 0.5 mW | 0.303 mW | tt |
+| model_gain | at most 0.5 dB | not built | |
+| standby (stretch) | at most 2 uA | 0.0034 uA | ff_hot |
+| function_tt | at least 22.5, at most 25.5 dB | 23.7 dB | tt |
+| function | at least 22.5, at most 25.5 dB | 23.7 dB | ff_hot |
+| stability_main | at least 45 deg | 60.0 deg | ss_cold |
+| stability_aux | at least 45 deg | 85.3 deg | tt |
+| startup | at least 2 uA | 2.28 uA | ss_cold |
+| gain_mismatch | at least 22.5, at most 25.5 dB | 23.7 dB | tt sample 2 |
+| settle_mismatch | at most 20 mV | 3.81 mV | tt sample 11 |
+| droop_mismatch | at most 50 mV | 4.65 mV | tt temp=85 sample 12 |
+| logic_bench | at most 0 count | not built | |
+| logic_reset | at most 0 count | not built | |
+| flow_violations | at most 0 count | not built | |
+| flow_setup | at least 0 ns | not built | |
+| flow_hold | at least 0 ns | not built | |
+| gain_6db | at least 4.5, at most 7.5 dB | 6.28 dB | ss_cold |
+| gain_m12db | at least -13.5, at most -10.5 dB | -11.5 dB | ff_hot |
+| burst_pin | at least 0.9 V | 0.941 V | ss_hot |
+| droop_echo | at most 50 mV | 10.9 mV | ff_hot temp=85 vdd=1.98 |
+| droop_burst | at most 50 mV | 10.0 mV | ff_hot temp=85 vdd=1.98 |
+| droop_rail | at most 50 mV | 24.3 mV | ff_hot temp=85 vdd=1.62 |
+| rail_pin | at least 200 mV | 298 mV | tt temp=85 vdd=1.98 |
+| droop_skew | at most 50 mV | 12.0 mV | ff_hot azload=600f temp=85 vdd=1.98 |
+| release_order | at least 0 ns | 1.92 ns | ff_hot azload=150f temp=85 vdd=1.98 |
+| droop_junctions | at most 50 mV | 19.1 mV | ff_hot temp=85 vdd=1.98 |
+| supply_in_band | at most -6 dB | -6.92 dB | ss_cold |
+| supply_step | at most 7.5 mV/mV | 7.05 mV/mV | ss_cold |
+| rx_power_corners (stretch) | at most 0.5 mW | 0.469 mW | ff_hot |
+| standby_corners (stretch) | at most 2 uA | 0.0034 uA | ff_hot |
+| droop_corners (stretch) | at most 50 mV | 16.4 mV | ff_cold |
 
 Rows marked not built stand in `signoff/pending`. Each row's bench, corners and wording are
 in `signoff/nilecho.limits.toml` and `signoff/nilecho.toml`. Noise is from .noise on the
@@ -43,7 +80,8 @@ The drawn cells pass their own configurations (`signoff run signoff/nilecho_ota.
 
 | Cell | Row | Limit | Worst | Area |
 |---|---|---|---|---|
-CELLROWS
+| nilecho_ota | ota_gain, open-loop gain at 5 MHz | at least 40 dB | 43.6 dB (ss_cold) | 2,803 um2 |
+| nilecho_fbarray | ratio_24db, Ci over Cf at 24 dB | at least 23.8, at most 24.4 dB | 24.15 dB (ff_hot) | 30,750 um2 |
 
 Every bench also ran once at eight crossed corners with `make crossed`, and its generated
 table is in `doc/crossed_corners.md`.
