@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while bringing the LNA up at the typical corner, with its cause
-and the fix. Figures name the run that showed them. All are from ngspice on the schematic.
+Each entry is a failure met while bringing the LNA up, closing its corners and drawing its
+core, with its cause and the fix. Figures name the run that showed them and come from ngspice
+on the schematic, unless an entry says that the OTA and the array were extracted.
 
 OTA gain 17.5 dB instead of 24 dB
 ---------------------------------
@@ -100,8 +101,8 @@ is 41.5 mV.
 Droop rose with the transmit tees
 ---------------------------------
 
-With the transmit switches made into tees for DR13, ``signoff sim`` of the droop bench at
-ff_hot, 85 C, 1.98 V gave 55.5 mV, up from 41.1 mV. A run with the old array and the new aux
+With the transmit switches made into tees for DR13, ``signoff sim`` of the droop bench on
+the schematic at ff_hot, 85 C, 1.98 V gave 55.5 mV, up from 41.1 mV. A run with the old array and the new aux
 gave 41.1 mV, and one with the new array and the old aux 51.0 mV, so the array was the main
 cause. At tx falling the inner switch of each tee has a node of a few femtofarads on one side
 and the held gate on the other, so most of its channel charge goes to the held gate. The
@@ -124,8 +125,8 @@ Supply rejection of the held gates
 ----------------------------------
 
 vgp is held by charge against ground, so M4's Vsg follows vdd one to one, and the loop
-turns that into 6.5 to 7.0 mV of output per mV of supply (``signoff sim`` of supply_step at
-the five corners). A capacitor from vgp to vdd moves vgp with vdd by its share k of the
+turns that into 6.5 to 7.0 mV of output per mV of supply (``signoff sim`` of supply_step on
+the schematic at the five corners). A capacitor from vgp to vdd moves vgp with vdd by its share k of the
 gate's capacitance, and cuts the shift by the same share. Halving the shift needs k of about
 0.5, that is about 1.7 pF more on vgp, which divides the signal at the gate by two and roughly
 doubles the OTA's input-referred noise. Neither noise nor bandwidth has that margin, so we
@@ -159,8 +160,9 @@ deck on the extracted netlist with those terminals given back their own share (t
 A rail-to-rail echo at the fs and ff corners
 --------------------------------------------
 
-The first ``make crossed`` run gave 451 mV of droop after the rail-to-rail echo at fs, 85 C,
-1.98 V and 531 mV at ff with high passives. An integration of each device's current over the
+The first ``make crossed`` run, which took the cells as they stood while the array was being
+drawn, gave 451 mV of droop after the rail-to-rail echo at fs, 85 C, 1.98 V and 531 mV at ff
+with high passives. An integration of each device's current over the
 echo found 76 fC through the inner pfet of the vgp-side group B tee. The dropped plate rose
 0.4 V above vdd, the wide outer pfet conducted into the middle node mpb, and the 1 um holder
 could not keep mpb below vdd, so the inner pfet turned on into vgp. The holder on mpb is now
@@ -170,8 +172,9 @@ high passives.
 Burst under 0.9 V at the pin
 ----------------------------
 
-At ss with low passives the 1.0 V burst source gave 0.899 V at the pin, just under the
-burst_pin row. The source is now 1.05 V, which gives 0.949 V there.
+In the first ``make crossed`` run, at ss with low passives, the 1.0 V burst source gave
+0.899 V at the pin, just under the burst_pin row. The source is now 1.05 V, which gives
+0.949 V there on the schematic.
 
 Crossed corners on the extracted cells
 --------------------------------------
