@@ -56,38 +56,40 @@ proc put {cell x y} {
     select clear
 }
 
+# Bounding box of the metal1 inside a search box, in internal units
+proc metal1_in {x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    select clear
+    select area metal1
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# Outline and guard ring of a generated device cell
+proc outline {bounds} {
+    return [dict create \
+        half [expr {[lindex $bounds 2] * 0.005}] \
+        ring [expr {[lindex $bounds 3] * 0.005 + 0.085}] \
+        ringlow [expr {[lindex $bounds 1] * 0.005 - 0.085}]]
+}
+
 # Terminal geometry of a one-finger transistor, from its own shapes
 proc measure {cell} {
     load $cell
     set bounds [property FIXED_BBOX]
-    box -200um -200um 200um 200um
-    select clear
-    select area metal1
-    set all [select bbox]
+    set all [metal1_in -200um -200um 200um 200um]
     set top [expr {[lindex $all 3] * 0.005}]
     set bottom [expr {[lindex $all 1] * 0.005}]
-    box -200um [um [expr {$top - 0.01}]] 0um [um $top]
-    select clear
-    select area metal1
-    set left [select bbox]
-    box 0um [um [expr {$top - 0.01}]] 200um [um $top]
-    select clear
-    select area metal1
-    set right [select bbox]
-    box -200um [um $bottom] 200um [um [expr {$bottom + 0.01}]]
-    select clear
-    select area metal1
-    set gate [select bbox]
-    select clear
+    set left [metal1_in -200um [um [expr {$top - 0.01}]] 0um [um $top]]
+    set right [metal1_in 0um [um [expr {$top - 0.01}]] 200um [um $top]]
+    set gate [metal1_in -200um [um $bottom] 200um [um [expr {$bottom + 0.01}]]]
     load nilecho_fbarray
-    return [dict create \
-        half [expr {[lindex $bounds 2] * 0.005}] \
-        ring [expr {[lindex $bounds 3] * 0.005 + 0.085}] \
-        ringlow [expr {[lindex $bounds 1] * 0.005 - 0.085}] \
+    return [dict merge [outline $bounds] [dict create \
         top $top bottom $bottom \
         sx [expr {([lindex $left 0] + [lindex $left 2]) * 0.0025}] \
         dx [expr {([lindex $right 0] + [lindex $right 2]) * 0.0025}] \
-        gx [expr {([lindex $gate 0] + [lindex $gate 2]) * 0.0025}]]
+        gx [expr {([lindex $gate 0] + [lindex $gate 2]) * 0.0025}]]]
 }
 
 # Strip and gate pad geometry of a multi-finger transistor, from its own shapes.
@@ -96,11 +98,7 @@ proc measure {cell} {
 proc measure_fingers {cell nf} {
     load $cell
     set bounds [property FIXED_BBOX]
-    box -200um -200um 200um 200um
-    select clear
-    select area metal1
-    set all [select bbox]
-    select clear
+    set all [metal1_in -200um -200um 200um 200um]
     set left [expr {[lindex $all 0] * 0.005 + 0.115}]
     set right [expr {[lindex $all 2] * 0.005 - 0.115}]
     set top [expr {[lindex $all 3] * 0.005}]
@@ -113,12 +111,9 @@ proc measure_fingers {cell nf} {
     set pad [select bbox]
     select clear
     load nilecho_fbarray
-    return [dict create \
-        half [expr {[lindex $bounds 2] * 0.005}] \
-        ring [expr {[lindex $bounds 3] * 0.005 + 0.085}] \
-        ringlow [expr {[lindex $bounds 1] * 0.005 - 0.085}] \
+    return [dict merge [outline $bounds] [dict create \
         top $top strips $strips pitch $pitch \
-        gx $gx gy [expr {([lindex $pad 1] + [lindex $pad 3]) * 0.0025}]]
+        gx $gx gy [expr {([lindex $pad 1] + [lindex $pad 3]) * 0.0025}]]]
 }
 
 set port_index 0
