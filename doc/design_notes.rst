@@ -119,7 +119,7 @@ with its gate at vdd. With ngspice's model check on, the same run stops, because
 the ss model has negative Dsub and Pclm. signoff's start-up turns the check off, so the bin
 runs and gives a current that rises as the die cools. The cause is the kit's model, and two
 such cells gave the 1.57 uA. The delay cells left the control with the DR15 fix, and the
-standby bench at that crossing now reads 0.00018 uA.
+standby bench at that crossing now reads 0.00018 uA (``signoff sim`` on the schematic).
 
 Supply rejection of the held gates
 ----------------------------------
@@ -186,3 +186,14 @@ loop's phase margin, 46.2 degrees at fs, 0 C, 1.62 V, the noise, 10.3 uVrms at f
 rows at fs, 0 C first came back as not measured, because signoff takes an error under 1 mV
 printed in mV as a missing prefix. The settling benches now say that error_mv is printed as
 it is.
+
+Gain of 23.5 dB at the array's own row
+--------------------------------------
+
+The first drawing of the feedback array gave 23.48 dB in its own ratio_24db row, against
+24.08 dB on the schematic, from ``signoff run signoff/nilecho_fbarray.toml`` on the extracted
+array. The extraction showed 14.7 fF of out-side stray on vgn, because the met5 buses of the
+group nodes ran side by side with those of vgn and vgp, and long rails ran next to each
+other. The buses now stand 6 um apart and the switch rows are reordered, which leaves about
+4 fF of out-to-vgn stray beyond the base unit's own fringe, and the row reads 24.14 to
+24.15 dB at its three corners.

@@ -178,5 +178,5 @@ figures in the second column are from those runs (schematic, ngspice).
      - moderate
      - A one-cell run traced it to the kit's ss model of pfet_01v8_hvt inside the delay cells
        (see the design notes). The delay cells left the control with DR15, and standby at that
-       crossing is now 0.00018 uA.
+       crossing is now 0.00018 uA on the schematic.
      - standby_corners, and the crossed-corner table
