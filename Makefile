@@ -3,20 +3,21 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 
 include rtl/Makefile.inc
+include model/Makefile.inc
 
-.PHONY: all setup build budget layout sim crossed test clean
+.PHONY: all setup build budget layout sim crossed datasheet test clean
 
 all: build
 
 # SET-UP
 setup:
 	$(PYTHON) -m pip install --quiet pytest numpy
-	@for tool in ngspice yosys magic $(SIGNOFF); do \
+	@for tool in ngspice yosys magic iverilog vvp openvaf $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 
 # BUILD
-build: ctrl layout
+build: ctrl layout model
 
 # LAYOUT
 # Each drawn cell is one Magic script under layout/, run in build/layout.
@@ -46,6 +47,12 @@ sim: build
 crossed: build
 	$(PYTHON) crossed/crossed.py --jobs 4 --output doc/crossed_corners.md
 
+# DATASHEET
+# Tables and curves from the signoff runs that the last make test left in build/signoff.
+datasheet:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) datasheet/datasheet.py
+
 # TESTS AND SIGN-OFF
 test: setup build budget
 	$(PYTHON) -m pytest -q tests
@@ -56,5 +63,5 @@ test: setup build budget
 		case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; exit $$status
 
-clean: ctrl-clean
+clean: ctrl-clean model-clean
 	rm -rf build

@@ -24,8 +24,10 @@ Xdut inp out vref tx en gain1 gain0 vdd 0 nilecho_lna
 
 * ROUTING LOAD ON THE HOLD GATE'S DRIVE
 * With a separate aux enable, a load like this opened the hold gate after the aux let go.
+* The two halves get 150 fF and 600 fF, one way round and then the other, so the run also
+* skews their release in both orders.
 Cskew xdut.az 0 {azload}
-Cskewb xdut.azb 0 {azload}
+Cskewb xdut.azb 0 {750f - azload}
 
 .control
 save out vdd tx xdut.az xdut.azb xdut.vgp xdut.xaux.closed
@@ -50,6 +52,12 @@ let hold_open = max(n_open, p_open)
 let hold_delay_ns = (hold_open - tx_fall) * 1e9
 let margin_ns = (aux_off - hold_open) * 1e9
 echo "hold_delay_ns = $&hold_delay_ns"
+
+* SKEW BETWEEN THE HALVES
+meas tran az_fall when v(xdut.az) = half fall=1 from=11.9u
+meas tran azb_rise when v(xdut.azb) = half rise=1 from=11.9u
+let skew_ns = abs(azb_rise - az_fall) * 1e9
+echo "skew_ns = $&skew_ns"
 echo "margin_ns = $&margin_ns"
 .endc
 .end

@@ -66,7 +66,7 @@ def main():
         handle.write(f".include {KIT_CELLS.format(root=os.environ['PDK_ROOT'])}\n")
         handle.write(body)
 
-    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=1800)
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "droop_own_junctions.log"), "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:

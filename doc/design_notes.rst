@@ -197,3 +197,45 @@ group nodes ran side by side with those of vgn and vgp, and long rails ran next 
 other. The buses now stand 6 um apart and the switch rows are reordered, which leaves about
 4 fF of out-to-vgn stray beyond the base unit's own fringe, and the row reads 24.14 to
 24.15 dB at its three corners.
+
+Control drivers over their slew and load limits
+-----------------------------------------------
+
+The first run of the control through the stock OpenROAD flow found that the synthesised
+o21ai_2 driving gb broke the slow corner's limits with the estimated switch-gate load (3.2 ns
+of slew against 1.5 ns, 0.18 pF against 0.08 pF), and that the o21a_2 driving gbb sat on its
+capacitance limit. The flow repaired both (o21ai_4 with a buf_16 after it, and o21a_4), so the
+routed block no longer matched the netlist that the SPICE benches simulated. Synthesis with
+a higher drive floor still left the buf_16 to the flow. ``make ctrl`` now takes the control
+through the flow and writes the SPICE netlist and the logic bench's gate-level netlist from
+the routed gates. The flow bench runs the flow again and its routed_as_simulated row counts
+any cell that differs.
+
+Flow settings that changed the gates
+------------------------------------
+
+Left to its defaults, the stock flow put a clkdlybuf4s15_1 delay cell on every port, and
+timing-driven global placement removed every buffer first, which turned pdb into a bare wire
+from en. Port buffering and timing-driven placement are off, and the delay cells are on the
+don't-use list. Without a 20 percent margin on slew and capacitance, gbb left routing exactly
+at its slow-corner capacitance limit. The stock power grid could not place its met5 straps in
+a 30 um core, so the core is 40 um.
+
+Model gain off by 0.73 dB at 6 dB
+---------------------------------
+
+A model with two poles and no zero fitted the 6 dB setting's curve with up to 0.73 dB of
+error, because the circuit's 6 dB response peaks before it rolls off. Each setting now has a
+pole pair with its own Q and one zero, fitted by least squares from 100 kHz to 100 MHz, and the
+largest model error at 5 MHz over the five corners is 0.041 dB, at the -12 dB setting (model
+bench, extracted OTA and array). At ff_hot the -12 dB setting shows only one pole in that band,
+so the bench places the second at 10 GHz.
+
+Skew of 0.87 ns at ff_hot
+-------------------------
+
+The first whole run with the skewed droop_skew bench (150 fF on one of az and azb, 600 fF on
+the other) gave 0.87 ns of skew between az falling and azb rising at ff_hot, 85 C, 1.98 V,
+against the 1 ns that the skew_covered row first asked for. The fast corner's stronger drivers
+give less skew for the same loads. The skew that the bench covers at every corner and the
+routed skew that aux_release_order allows are both 0.5 ns, against 0.032 ns from the flow.

@@ -156,7 +156,7 @@ figures in the second column are from those runs (schematic, ngspice).
        (-6.9 dB referred to the input), and a 10 mV vdd step in receive moves out by 68 mV.
      - serious
      - No fix inside this topology (see the design notes). The figures are rows, and the
-       README states the supply that keeps every row met.
+       README and the datasheet state the supply that keeps every row met.
      - supply_in_band, supply_step
    * - DR15
      - The aux was released after the hold gate only through two kit delay cells, which a
@@ -165,7 +165,9 @@ figures in the second column are from those runs (schematic, ngspice).
      - serious
      - The aux reads az and azb at the hold gate and runs while either half of the hold gate
        can conduct. The control has no delay cells left.
-     - droop_skew and release_order, each with 150 fF and 600 fF on az and azb
+     - droop_skew, release_order and skew_covered, with 150 fF on one of az and azb and
+       600 fF on the other, both ways, and aux_release_order and routed_as_simulated on the
+       routed control
    * - DR16
      - The MIM units faced the held gates with their met3 plates. With 20 fF from out to each
        held node, the 24 dB gain was 21.5 dB at ff_hot.

@@ -1,5 +1,3 @@
-"""Render a GDS file to a small PNG with KLayout's layer colours for sky130A."""
-
 import os
 import sys
 

@@ -1,0 +1,192 @@
+Nilecho receive LNA
+===================
+
+Nilecho is a receive low-noise amplifier for one element of a 3-D ultrasound matrix probe,
+delivered as a hard block on SKY130 (sky130A). It amplifies the charge of a PZT element by
+24 dB at 5 MHz, with at most 12 uVrms of input noise from 2.5 to 7.5 MHz, and draws under
+0.5 mW in receive. An inverter OTA with split-capacitor feedback runs on charge held on its
+two gates, and an auxiliary OTA auto-zeroes it during every transmit, so the block needs no
+bias or offset trim from the system. Two lower gains, 6 dB and -12 dB, serve near-field echoes.
+
+Block diagram
+-------------
+
+::
+
+    inp ──┬── Ci/2 ──► vgn ◄── Cf/2 (base, A, B) ──┐   nilecho_fbarray
+          ├── Ci/2 ──► vgp ◄── Cf/2 (base, A, B) ──┤
+         Rin                                       │
+         vss      vgn, vgp ──► nilecho_ota ──► out ┴──► out (0.5 pF)
+                  reset gate: vgn ◄─► vbn      hold gate: vgp ◄─► azo
+
+    nilecho_aux    NMOS-pair OTA, (out - vref) ► azo, runs while the hold gate is closed
+    nilecho_bias   beta multiplier with start-up ► vbn replica line, vcn, vcp, vbaux
+    nilecho_vref   res_high_po divider ► source follower ► vref
+    nilecho_ctrl   en, tx, gain[1:0] ► switch phases, sky130_fd_sc_hd cells
+
+The input capacitor Ci and the feedback capacitor Cf are each split into two halves, one on
+the NMOS gate (vgn) and one on the PMOS gate (vgp) of the OTA, so both transconductances act
+on the signal and the mid-band gain is Ci/Cf. In transmit, vgn is reset to a replica line that
+sets the OTA current, and the aux drives vgp through the hold gate until out equals vref. In
+receive both gates float on the charge left by the auto-zero.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp
+     - input
+     - transducer electrode, whose other electrode is at vss
+   * - out
+     - output
+     - LNA output, at vref when auto-zeroed, for a load of up to 0.5 pF
+   * - vref
+     - output
+     - mid-supply reference, for the next stage's input
+   * - tx
+     - input
+     - high while the system transmits, runs the auto-zero loop
+   * - en
+     - input
+     - low powers the block down
+   * - gain1, gain0
+     - input
+     - 00 selects -12 dB, 01 selects 6 dB, 10 and 11 select 24 dB
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, junction temperature 0 to 85 C
+
+The digital inputs are CMOS levels on vdd. The benches drive them through two kit inverters
+with 1 ns edges.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - en
+     - tx
+     - Mode
+     - Behaviour
+   * - 1
+     - 1
+     - transmit
+     - vgn is reset to the vbn replica line, the aux drives vgp until out equals vref, every
+       capacitor group is in, and inp is discharged through 20 kOhm
+   * - 1
+     - 0
+     - receive
+     - the reset and hold gates open, the OTA runs on the held charge at the selected gain,
+       and the aux turns off once both halves of the hold gate are open, with azo pulled to
+       vdd
+   * - 0
+     - x
+     - power-down
+     - bias and vref are off, vgn is held at vss and vgp at vdd, and no output of the control
+       depends on tx or the gain pins
+
+Timing rules
+------------
+
+- After en rises, the first transmit must last at least 5 us before out is within 20 mV of
+  vref. Every later transmit restores the auto-zero in the same time.
+- tx must stay high for at least 3 us after the last cycle of a transmit burst at inp.
+- The gain pins must only change while tx is high or en is low.
+- Receive may last up to 200 us after tx falls. The output then stays within 50 mV of its
+  value at tx falling, at 85 C and either supply limit.
+- The aux reads az and azb at the hold gate itself and runs while either half can conduct,
+  so its release follows the hold gate by structure. The routed control keeps az falling and
+  azb rising within 0.5 ns of each other at its slow and fast corners (aux_release_order),
+  and the circuit benches hold the order with at least 0.5 ns of skew in either direction
+  (skew_covered, release_order).
+
+Supply requirement
+------------------
+
+The held gates give almost no supply rejection, because vgp is held by charge against
+ground while the PMOS source sits on vdd. The system supply must meet both rules below for
+every electrical characteristic in this datasheet to hold.
+
+- From tx falling to the end of receive, vdd must not step or drift by more than 1 mV. At the
+  worst output shift of 7.5 mV per mV, that adds at most 7.5 mV to the droop. The worst droop
+  of any run, 34 mV after a rail-to-rail echo at the crossed corners, then stays under 50 mV.
+- Supply ripple from 2.5 to 7.5 MHz must stay under 12 uVrms. Referred to the input at -6 dB
+  it then adds at most 6 uVrms, which keeps the total input noise under 12 uVrms.
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C),
+ss_hot (1.62 V, 85 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 85 C), at the conditions
+given. Typ is the figure at tt where the row has one run there. Every figure comes from the
+run of ``make test`` named in the source column, in ngspice. Extracted means that the OTA
+and the feedback array were simulated from their extracted layouts (capacitance only) and
+every other cell from its schematic with estimated wire loads. Model means the Verilog-A
+model, fitted at the same corner. Noise is a .noise estimate on the receive operating point,
+because ngspice has no periodic noise analysis.
+
+.. include:: electrical.rst
+
+Curves
+------
+
+.. figure:: plots/gain.png
+
+   Gain against frequency at the three settings, tt, from 100 kHz to 100 MHz, the band that
+   the model is fitted over. Solid lines are the transistor circuit with the extracted OTA and
+   array, and dashed lines the fitted model.
+
+.. figure:: plots/noise.png
+
+   Input noise density at the 24 dB setting, referred to the transducer's open-circuit
+   voltage, tt, .noise estimate, transistor circuit and model.
+
+.. figure:: plots/autozero.png
+
+   Auto-zero after enable at tt, extracted OTA and array. en rises at 1 us and the first
+   transmit starts at 10 us.
+
+.. figure:: plots/receive_85c.png
+
+   Change of out through 200 us of receive at 85 C and 1.98 V, from its level 0.1 us before
+   tx falls, extracted OTA and array.
+
+Model
+-----
+
+model/nilecho_lna.va is a Verilog-A model for OpenVAF of the block between inp and out. It
+holds the gain of each setting, two poles, the input capacitance, the output resistance and
+the input noise with its flicker slope. The gain setting is a parameter, because OpenVAF
+models are continuous-time only, so the model covers receive at a fixed gain and not the
+auto-zero. ``make build`` compiles it to build/model/nilecho_lna.osdi for ngspice's
+``pre_osdi``. The model bench fits its parameters to the transistor circuit at each corner,
+and ``make model-records`` runs the longer records on it (doc/model_records.md).
+
+Layout
+------
+
+The OTA and the feedback array are drawn from the kit's device generators by one Magic
+script each. Both pass DRC and LVS in their own sign-off configurations. The control is
+placed and routed by the stock OpenROAD flow on sky130hd, and its routed gates are the ones
+that every SPICE bench simulates.
+
+.. figure:: nilecho_ota.png
+
+   nilecho_ota, 2,803 um2. M1 and M4 are split into fingers, with the reset and hold gates
+   and their dummies beside the gates that they hold.
+
+.. figure:: nilecho_fbarray.png
+
+   nilecho_fbarray, 30,750 um2. 160 MIM units in a common-centroid pattern with a ring of
+   dummy units.
+
+.. figure:: nilecho_ctrl.png
+
+   nilecho_ctrl, routed, on a 50 by 50 um die. The flow bench finds no routing, antenna or
+   GDS DRC violation, and positive setup and hold slack at its slow and fast corners.
