@@ -59,8 +59,8 @@ def revision():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                                 text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc/model_records.md"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
     return f"commit {commit}" + (" with uncommitted changes" if changes else "")
