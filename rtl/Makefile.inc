@@ -22,6 +22,7 @@ flow: $(CTRL_ROUTED)
 
 $(CTRL_ROUTED): $(CTRL_RTL) rtl/synth.tcl flow/run.sh flow/config.mk flow/constraint.sdc
 	rm -rf $(CTRL_FLOW)
+	mkdir -p $(dir $(CTRL_FLOW))
 	PDK_ROOT=$(PDK_ROOT) flow/run.sh $(CTRL_FLOW) >$(CTRL_FLOW).log 2>&1 \
 		|| { tail -n 20 $(CTRL_FLOW).log >&2; exit 1; }
 	test -s $@

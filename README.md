@@ -125,6 +125,22 @@ These targets are not part of CI:
 | `make model-records` | gain curves and noise density, model against circuit at tt, into `doc/model_records.md` |
 | `make datasheet` | the datasheet's tables and curves and the results table above, from the last `make test` |
 
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the
+project, and each must turn a met row or check into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| aux_inputs_swapped | the aux OTA's inputs are swapped where the top level connects it | function_tt |
+| replica_one_unit | the vbn replica source in nilecho_bias keeps one unit of five, so the OTA runs at a fifth of its current | model_noise, a figure of the model |
+| hold_dummies_swapped | the hold gate's dummies get each other's gate trunks in the OTA's layout | lvs of nilecho_ota |
+| ctrl_gbb_from_ga | gbb is copied from ga's line in the control's RTL | logic_bench |
+
+Other slips were tried on copies of the control. The logic bench caught az = tx, ga read from
+gain[0], and gb without its en term. It missed a reversal of the gain bits in rtl/ctrl_spice.py,
+because it simulates the Verilog netlist and not the SPICE netlist that this script writes.
+
 ## Layout of the repository
 
 | Folder | Contents |
