@@ -25,9 +25,9 @@ ELECTRICAL = [
     ("Input noise", "2.5 to 7.5 MHz, open-circuit source, .noise estimate", "nilecho", "noise", "extracted"),
     ("Receive power", "24 dB setting", "nilecho", "rx_power_corners", "extracted"),
     ("Standby current", "en low", "nilecho", "standby_corners", "extracted"),
-    ("Auto-zero error", "5 us after tx rises, 1 us into transmit", "nilecho", "settle_steady", "extracted"),
+    ("Auto-zero error", "first transmit after en rises, 5 to 6 us after tx rises", "nilecho", "settle_steady", "extracted"),
     ("Auto-zero error after a 0.9 V burst", "as above", "nilecho", "settle_burst", "extracted"),
-    ("Output droop", "200 us of receive, 85 C, 1.62 and 1.98 V", "nilecho", "droop", "extracted"),
+    ("Output droop", "200 us of receive, tt, ss and ff at 85 C, 1.62 and 1.98 V", "nilecho", "droop", "extracted"),
     ("Output droop, junctions counted once", "as above", "nilecho", "droop_junctions", "extracted"),
     ("Output droop after a rail-to-rail echo", "as above", "nilecho", "droop_rail", "extracted"),
     ("Supply to output", "5 MHz, referred to the input", "nilecho", "supply_in_band", "extracted"),
@@ -116,7 +116,7 @@ def typical(values):
 def number(value):
     if value is None:
         return ""
-    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+    return f"{value:.4g}" if abs(value) < 10000 else f"{value:.0f}"
 
 
 # TABLES

@@ -95,7 +95,7 @@ Timing rules
 ------------
 
 - After en rises, the first transmit must last at least 5 us before out is within 20 mV of
-  vref. Every later transmit restores the auto-zero in the same time.
+  vref.
 - tx must stay high for at least 3 us after the last cycle of a transmit burst at inp.
 - The gain pins must only change while tx is high or en is low.
 - Receive may last up to 200 us after tx falls. The output then stays within 50 mV of its
@@ -160,13 +160,19 @@ Curves
 Model
 -----
 
-model/nilecho_lna.va is a Verilog-A model for OpenVAF of the block between inp and out. It
-holds the gain of each setting, two poles, the input capacitance, the output resistance and
-the input noise with its flicker slope. The gain setting is a parameter, because OpenVAF
-models are continuous-time only, so the model covers receive at a fixed gain and not the
-auto-zero. ``make build`` compiles it to build/model/nilecho_lna.osdi for ngspice's
-``pre_osdi``. The model bench fits its parameters to the transistor circuit at each corner,
-and ``make model-records`` runs the longer records on it (doc/model_records.md).
+model/nilecho_lna.va is a Verilog-A model for OpenVAF of the block in receive, with the pins
+inp, out and vss. Each gain setting has its own gain, a pole pair with its Q and one zero,
+an input capacitance and an output resistance, and the input noise has a white part and a
+flicker part with its slope. The setting is the parameter gain_code (the value of gain1 and
+gain0), because OpenVAF models are continuous-time only, so the model covers receive at a
+fixed gain and not the auto-zero. ``make build`` compiles it to
+build/model/nilecho_lna.osdi for ngspice's ``pre_osdi``.
+
+The model bench fits the parameters to the transistor circuit at each corner, over 100 kHz to
+100 MHz for the gain and over 2.5 to 7.5 MHz for the noise. The noise is referred to the
+transducer's open-circuit voltage and includes the effect of the transducer's impedance, so
+it holds with the specified transducer only. ``make model-records`` runs the longer records
+on the model at tt (doc/model_records.md).
 
 Layout
 ------

@@ -151,4 +151,6 @@ def test_crossings_are_the_outer_file_corners():
     assert names == ["ss_cold_hv", "ss_low_rc", "ff_hot_lv", "ff_high_rc",
                      "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
     assert "ac" in crossed.bench_names(tables)
+    assert "flow" not in crossed.bench_names(tables)
+    assert crossed.bench_names(tables, cornerless=True) == ["logic", "flow"]
     assert crossed.row_titles(tables)["Upper -3 dB frequency, 24 dB setting, 0.5 pF load"] == "bandwidth"
