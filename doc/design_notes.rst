@@ -179,10 +179,12 @@ In the first ``make crossed`` run, at ss with low passives, the 1.0 V burst sour
 Crossed corners on the extracted cells
 --------------------------------------
 
-The last ``make crossed`` run (128 runs of ``signoff sim``, the OTA and the array from their
-extracted layouts) met every row at all eight crossings. The smallest margins were the aux
-loop's phase margin, 46.2 degrees at fs, 0 C, 1.62 V, the noise, 10.3 uVrms at ff, 85 C,
-1.62 V, and droop after the rail-to-rail echo, 34.2 mV at sf, 85 C, 1.62 V. Two settling
+The last ``make crossed`` run (136 runs of ``signoff sim``, the OTA and the array from their
+extracted layouts, the control from its routed gates, and the model bench among them) met
+every row at all eight crossings. The logic and flow benches are not run there, because no
+corner bears on them. The smallest margins were the aux loop's phase margin, 46.2 degrees at
+fs, 0 C, 1.62 V, the noise, 10.3 uVrms at ff, 85 C, 1.62 V, and droop after the rail-to-rail
+echo, 33.0 mV at sf, 85 C, 1.62 V. The run before the routed control gave 34.2 mV there. Two settling
 rows at fs, 0 C first came back as not measured, because signoff takes an error under 1 mV
 printed in mV as a missing prefix. The settling benches now say that error_mv is printed as
 it is.
