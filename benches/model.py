@@ -293,8 +293,7 @@ def run(deck, name, folder):
     with open(path, "w") as handle:
         handle.write(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                            timeout=900, env=environment)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, env=environment)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
@@ -440,5 +439,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError, KeyError) as error:
         sys.exit(f"model: {error}")

@@ -10,6 +10,8 @@ export SYNTH_NETLIST_FILES = $(WORK_HOME)/synth/nilecho_ctrl_syn.v
 export SDC_FILE            = $(FLOW_DIR)/constraint.sdc
 
 # CORNERS
+# The kit's Liberty has no view at 1.62 V, 85 C or at 1.98 V, so the slow corner is ss at
+# 100 C and 1.60 V, and the fast one the fastest view, ff at -40 C and 1.95 V.
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
