@@ -207,6 +207,24 @@ def deck_body(bench, root):
     return "\n".join(body) + "\n"
 
 
+# The ac bench's own steps that solve transmit and then hold the gates through its inductors,
+# read from its control block up to its first analysis, so both benches hold them alike.
+def held_gate_steps(bench):
+    control = re.search(r"^\.control\s*$(.*?)^\.endc", bench, re.M | re.S | re.I)
+    if not control:
+        raise BenchError(f"{BENCH} has no control block")
+    steps = []
+    for line in control.group(1).splitlines():
+        line = line.strip()
+        if re.match(r"(ac|noise|tran|dc)\s", line):
+            break
+        if line and not line.startswith("*"):
+            steps.append(line)
+    if "alter rgn = 1" not in steps or "alter rgp = 1" not in steps or "alter vtx dc = 0" not in steps:
+        raise BenchError(f"{BENCH} does not hold the gates before its first analysis")
+    return steps
+
+
 def measure(out, inp, setting, bandwidth=False):
     lines = [f"let gain = vdb({out}) - vdb({inp})",
              f"meas ac gain{setting}_db find gain at=5e6",
@@ -228,20 +246,10 @@ def noise_lines(out, name, sweep=NOISE_SWEEP):
             'echo "result vn_uvrms = $&vn_uvrms"\n')
 
 
-def circuit_deck(body, header, netlist, kit):
-    control = ["op",
-               "let vgn_held = v(xdut.vgn)",
-               "let vgp_held = v(xdut.vgp)",
-               "let supply = v(vdd)",
-               "set supply = $&supply",
-               "alter vgn dc = $&vgn_held",
-               "alter vgp dc = $&vgp_held",
-               "alter rgn = 1",
-               "alter rgp = 1",
-               "alter vtx dc = 0",
-               "op",
-               "let out_dc = v(out)",
-               'echo "result out_dc = $&out_dc"']
+def circuit_deck(body, held, header, netlist, kit):
+    control = held + ["op",
+                      "let out_dc = v(out)",
+                      'echo "result out_dc = $&out_dc"']
     for setting, (gain1, gain0, _) in SETTINGS.items():
         control += ["",
                     f"* {setting.replace('m', '-')} DB",
@@ -405,10 +413,11 @@ def main():
 
     # TRANSISTOR CIRCUIT
     with open(BENCH) as handle:
-        body = deck_body(handle.read(), root)
+        bench = handle.read()
     kit = KIT_CELLS.format(root=os.environ["PDK_ROOT"])
-    log = run(circuit_deck(body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], kit),
-              "circuit", folder)
+    deck = circuit_deck(deck_body(bench, root), held_gate_steps(bench), os.environ["SIGNOFF_HEADER"],
+                        os.environ["SIGNOFF_NETLIST"], kit)
+    log = run(deck, "circuit", folder)
     circuit = figures(log, FIGURES + ("out_dc",))
 
     # FIT

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import (FAR_POLE, PARAMETERS, BenchError, complex_columns, deck_body, figures, fit_noise,
-                   fit_response, input_capacitance, input_resistance, model_response, noise_density,
+                   fit_response, held_gate_steps, input_capacitance, input_resistance, model_response, noise_density,
                    output_resistance, read_parameters, real_columns, results, write_parameters)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -222,3 +222,17 @@ def test_report_lists_every_miss():
     assert "Misses at 6 dB" in text and "| 63 | 6 | 6.7 | +0.7 |" in text
     assert "Misses at 24 dB" not in text
     assert "| 2.5 | 5 | 4.4 | -12 |" in text
+
+
+def test_held_gate_steps_come_from_the_ac_bench():
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", "ac.sp")) as handle:
+        steps = held_gate_steps(handle.read())
+    assert steps[0] == "op" and steps[-1] == "alter vtx dc = 0"
+    assert "alter rgn = 1" in steps and not any(step.startswith("ac ") for step in steps)
+
+
+def test_bench_that_never_holds_the_gates_fails():
+    with pytest.raises(BenchError):
+        held_gate_steps("Title\n.control\nop\nac dec 10 1k 1meg\n.endc\n.end\n")
+    with pytest.raises(BenchError):
+        held_gate_steps("Title\nVs src 0 ac 1\n.end\n")
