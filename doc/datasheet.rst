@@ -115,7 +115,8 @@ every electrical characteristic in this datasheet to hold.
 
 - From tx falling to the end of receive, vdd must not step or drift by more than 1 mV. At the
   worst output shift of 7.5 mV per mV, that adds at most 7.5 mV to the droop. The worst droop
-  of any run, 33 mV after a rail-to-rail echo at the crossed corners, then stays under 50 mV.
+  of any run, 33 mV after a rail-to-rail echo in ``make crossed`` (extracted OTA and array),
+  then stays under 50 mV.
 - Supply ripple from 2.5 to 7.5 MHz must stay under 12 uVrms. Referred to the input at -6 dB
   it then adds at most 6 uVrms, which keeps the total input noise under 12 uVrms.
 
@@ -135,6 +136,9 @@ because ngspice has no periodic noise analysis.
 
 Curves
 ------
+
+``make datasheet`` draws these from the same signoff run of ``make test`` as the tables. It
+reruns the settle_steady and droop decks of that run to write their waveforms.
 
 .. figure:: plots/gain.png
 
@@ -184,15 +188,16 @@ that every SPICE bench simulates.
 
 .. figure:: nilecho_ota.png
 
-   nilecho_ota, 2,803 um2. M1 and M4 are split into fingers, with the reset and hold gates
+   nilecho_ota, 2,803 um2 as signoff run signoff/nilecho_ota.toml measures it. M1 and M4 are split into fingers, with the reset and hold gates
    and their dummies beside the gates that they hold.
 
 .. figure:: nilecho_fbarray.png
 
-   nilecho_fbarray, 30,750 um2. 160 MIM units in a common-centroid pattern with a ring of
+   nilecho_fbarray, 30,750 um2 as signoff run signoff/nilecho_fbarray.toml measures it. 160 MIM units in a common-centroid pattern with a ring of
    dummy units.
 
 .. figure:: nilecho_ctrl.png
 
-   nilecho_ctrl, routed, on a 50 by 50 um die. The flow bench finds no routing, antenna or
-   GDS DRC violation, and positive setup and hold slack at its slow and fast corners.
+   nilecho_ctrl, routed, on a 50 by 50 um die. The flow bench in signoff run
+   signoff/nilecho.toml finds no routing, antenna or GDS DRC violation, and positive setup and
+   hold slack (OpenSTA with the kit's Liberty) at its slow and fast corners.

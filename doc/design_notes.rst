@@ -203,15 +203,16 @@ other. The buses now stand 6 um apart and the switch rows are reordered, which l
 Control drivers over their slew and load limits
 -----------------------------------------------
 
-The first run of the control through the stock OpenROAD flow found that the synthesised
-o21ai_2 driving gb broke the slow corner's limits with the estimated switch-gate load (3.2 ns
-of slew against 1.5 ns, 0.18 pF against 0.08 pF), and that the o21a_2 driving gbb sat on its
-capacitance limit. The flow repaired both (o21ai_4 with a buf_16 after it, and o21a_4), so the
-routed block no longer matched the netlist that the SPICE benches simulated. Synthesis with
-a higher drive floor still left the buf_16 to the flow. ``make ctrl`` now takes the control
-through the flow and writes the SPICE netlist and the logic bench's gate-level netlist from
-the routed gates. The flow bench runs the flow again and its routed_as_simulated row counts
-any cell that differs.
+The first run of the flow bench (``signoff sim signoff/nilecho.toml flow``, OpenSTA with the
+kit's Liberty on the routed block) found that the synthesised o21ai_2 driving gb broke the
+slow corner's limits with the estimated switch-gate load (3.2 ns of slew against 1.5 ns, 0.18
+pF against 0.08 pF), and that the o21a_2 driving gbb sat on its capacitance limit. The flow
+repaired both (o21ai_4 with a buf_16 after it, and o21a_4), so the routed block no longer
+matched the netlist that the SPICE benches simulated. A scratch run of the flow with a higher
+drive floor in synthesis still left the buf_16 to the flow. ``make ctrl`` now takes the
+control through the flow and writes the SPICE netlist and the logic bench's gate-level netlist
+from the routed gates. The flow bench runs the flow again and its routed_as_simulated row
+counts any cell that differs.
 
 Flow settings that changed the gates
 ------------------------------------
@@ -236,8 +237,9 @@ so the bench places the second at 10 GHz.
 Skew of 0.87 ns at ff_hot
 -------------------------
 
-The first whole run with the skewed droop_skew bench (150 fF on one of az and azb, 600 fF on
-the other) gave 0.87 ns of skew between az falling and azb rising at ff_hot, 85 C, 1.98 V,
-against the 1 ns that the skew_covered row first asked for. The fast corner's stronger drivers
-give less skew for the same loads. The skew that the bench covers at every corner and the
-routed skew that aux_release_order allows are both 0.5 ns, against 0.032 ns from the flow.
+The first whole ``signoff run signoff/nilecho.toml`` with the skewed droop_skew bench (150 fF
+on one of az and azb, 600 fF on the other, extracted OTA and array) gave 0.87 ns of skew
+between az falling and azb rising at ff_hot, 85 C, 1.98 V, against the 1 ns that the
+skew_covered row first asked for. The fast corner's stronger drivers give less skew for the
+same loads. The skew that the bench covers at every corner and the routed skew that
+aux_release_order allows are both 0.5 ns, against 0.032 ns from the flow.

@@ -138,10 +138,11 @@ project, and each must turn a met row or check into a failing one.
 | ctrl_gbb_from_ga | gbb is copied from ga's line in the control's RTL | logic_bench |
 
 Other slips were tried on copies of the control. The logic bench caught az = tx, ga read from
-gain[0], and gb without its en term. It missed a reversal of the gain bits in rtl/ctrl_spice.py,
-because it simulates the Verilog netlist and not the SPICE netlist that this script writes.
-The ac bench at tt on that copy gave 23.7 dB at the 6 dB setting, so the gain_6db row fails
-there. That slip is not a planted fault.
+gain[0], and gb without its en term. It missed a reversal of the gain bits in
+rtl/ctrl_spice.py, because it simulates the Verilog netlist and not the SPICE netlist that
+this script writes. `signoff sim signoff/nilecho.toml ac --corner tt` on that copy (extracted
+OTA and array) gave 23.7 dB at the 6 dB setting, so the gain_6db row fails there. That slip is
+not a planted fault.
 
 ## Layout of the repository
 
