@@ -20,13 +20,14 @@ setup:
 build: ctrl layout model
 
 # LAYOUT
-# Each drawn cell is one Magic script under layout/, run in build/layout.
+# Each drawn cell is one Magic script under layout/, run in build/layout, with the
+# drawing primitives that every script sources from layout/draw.tcl.
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT_CELLS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 \
 		|| { tail -n 20 $*.log >&2; exit 1; }

@@ -18,6 +18,8 @@ Xg0 gain0_edge gain0 vdrv 0 bench_drive
 Vs src 0 dc 0 ac 1
 Xtd src inp bench_transducer
 CL out 0 0.5p
+* the next stage's input on vref too, since it may read out against vref
+CLref vref 0 0.5p
 
 Xdut inp out vref tx en gain1 gain0 vdd 0 nilecho_lna
 
@@ -44,5 +46,12 @@ noise v(out) vs lin 201 2.5meg 7.5meg
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
+
+* OUT READ AGAINST VREF
+setplot const
+noise v(out, vref) vs lin 201 2.5meg 7.5meg
+setplot noise4
+let vn_ref_uvrms = inoise_total * 1e6
+echo "vn_ref_uvrms = $&vn_ref_uvrms"
 .endc
 .end

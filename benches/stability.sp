@@ -22,6 +22,7 @@ CL out 0 0.5p
 Xctrl en tx gain1 gain0 az azb ga gab gb gbb pd pdb vdd 0 nilecho_ctrl
 Xbias vbn vcn vcp vbaux pd pdb vdd 0 nilecho_bias
 Xvref vref pd pdb vdd 0 nilecho_vref
+Xin inp az azb ga vdd 0 nilecho_input
 Xfb inp vgn vgp out vbn vref az azb ga gab gb gbb vdd 0 nilecho_fbarray
 Xota vgn vgp ota_out vcn vcp vbn hold_in az azb vdd 0 nilecho_ota
 Xaux out vref aux_out vbaux az azb pdb vdd 0 nilecho_aux

@@ -33,12 +33,25 @@ Xtd3 0 inp3 bench_transducer
 CL3 out3 0 0.5p
 Xdut3 inp3 out3 vref3 tx3 en3 tx3 tx3 vdd3 0 nilecho_lna
 
+* REFERENCE CURRENT
+* The extracted bias cell has no named XRbeta, so each copy of the block puts the
+* voltage across it onto a bench resistor of the same size and the current is read there.
+Ebeta1 beta1 0 xdut1.xbias.rs 0 1
+Vbeta1 beta1 rbeta1 0
+Xrbeta1 rbeta1 0 0 sky130_fd_pr__res_high_po w=0.35 l=25.53
+Ebeta2 beta2 0 xdut2.xbias.rs 0 1
+Vbeta2 beta2 rbeta2 0
+Xrbeta2 rbeta2 0 0 sky130_fd_pr__res_high_po w=0.35 l=25.53
+Ebeta3 beta3 0 xdut3.xbias.rs 0 1
+Vbeta3 beta3 rbeta3 0
+Xrbeta3 rbeta3 0 0 sky130_fd_pr__res_high_po w=0.35 l=25.53
+
 .control
-save @r.xdut1.xbias.xrbeta.rbody[i] @r.xdut2.xbias.xrbeta.rbody[i] @r.xdut3.xbias.xrbeta.rbody[i]
+save vbeta1#branch vbeta2#branch vbeta3#branch
 tran 10n 130u 0 100n
-meas tran iref_fast avg @r.xdut1.xbias.xrbeta.rbody[i] from=120u to=130u
-meas tran iref_slow avg @r.xdut2.xbias.xrbeta.rbody[i] from=120u to=130u
-meas tran iref_toggle avg @r.xdut3.xbias.xrbeta.rbody[i] from=120u to=130u
+meas tran iref_fast avg vbeta1#branch from=120u to=130u
+meas tran iref_slow avg vbeta2#branch from=120u to=130u
+meas tran iref_toggle avg vbeta3#branch from=120u to=130u
 let iref_ua = min(abs(iref_fast), min(abs(iref_slow), abs(iref_toggle))) * 1e6
 echo "iref_ua = $&iref_ua"
 .endc

@@ -30,8 +30,10 @@ XMspa closed azn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 XMspb closed azb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AZO PULL-UP
-* at most 0.92 uA, parks azo at vdd in receive
-XMpu azo closed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* at most 0.94 uA, parks azo at vdd in receive
+* 20 um long in all, drawn as two 10 um halves in series so that it folds beside the mirror
+XMpua pullup closed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpub azo closed pullup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * In power-down the hold gate is closed, so this one takes azo and vgp to vdd.
 XMpd azo pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends nilecho_aux

@@ -1,17 +1,5 @@
 .subckt nilecho_fbarray inp vgn vgp out vbn vref az azb ga gab gb gbb vdd vss
 
-* INPUT BIAS
-XRin1 inp rin1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ three segments of 100 kOhm, Rin at least 300 kOhm
-XRin2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRin3 rin2 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-
-* TRANSMIT DISCHARGE
-* In transmit inp also sees 20 kOhm, so the charge a burst leaves on the transducer
-* decays in 0.25 us and not in the 3.6 us of Rin, before the held gates let go.
-* The switch sits at the vss end, so inp carries no junction to clamp a burst.
-XRtx inp rtx vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm, 10 % of the burst at the pin
-XMtx rtx az vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 500 Ohm, small against XRtx
-
 * NMOS HALF
 XCin vgn inp sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=16 $ Ci/2, 16 units of 78 fF, budget ci_pf 2.50 and cu_ff 78.1
 XCfn vgn out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=1 $ base Cf/2, ratio 16
@@ -52,11 +40,14 @@ XMGAPN2 vgp ga mpa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 p
 XMGAPP2 mpa gab vgp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 XMSAP mpa gab vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the middle node only
 XMGBPN1 nbp gb mpb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56 $ 750 Ohm for the pair with the pfets
-XMGBPP1 nbp gbb mpb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56
+* At ss_hot the vgp half's transmission gate conducted less than the nfet on vgn, the
+* two halves' errors at -12 dB differed threefold and the OTA's even harmonics no longer
+* cancelled (1.16 % at the pin's 1 V echo). The pfets are twice as wide as the nfets.
+XMGBPP1 nbp gbb mpb vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=14.5 pd=94 ps=112
 * The pfet junctions on vgp leak towards vdd and offset the nfet ones, so only the nfet
 * half is narrowed.
 XMGBPN2 vgp gb mpb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMGBPP2 mpb gbb vgp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56
+XMGBPP2 mpb gbb vgp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=14.5 pd=94 ps=112
 * A rail-to-rail echo takes the dropped plate 0.4 V above vdd, and the outer pfet then
 * drives mpb. The holder keeps mpb under vdd, or the inner pfet turns on into vgp.
 XMSBP mpb gbb vref vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48

@@ -8,6 +8,7 @@ Xbias vbn vcn vcp vbaux pd pdb vdd vss nilecho_bias
 Xvref vref pd pdb vdd vss nilecho_vref
 
 * SIGNAL PATH
+Xin inp az azb ga vdd vss nilecho_input
 Xfb inp vgn vgp out vbn vref az azb ga gab gb gbb vdd vss nilecho_fbarray
 Xota vgn vgp out vcn vcp vbn azo az azb vdd vss nilecho_ota
 Xaux out vref azo vbaux az azb pdb vdd vss nilecho_aux

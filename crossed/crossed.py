@@ -17,7 +17,7 @@ HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 SEPARATOR = "|---|---|---|---|---|---|---|---|"
 COLUMNS = 8
 FOLDER_LINE = re.compile(r"runs in (\S+)\s*$")
-INPUTS = ["cells/*", "benches/*", "build/ctrl/*.sp"]  # read by the runs, besides the configuration
+INPUTS = ["cells/*", "benches/*", "build/ctrl/*.sp", "build/layout/*.gds"]  # read by the runs, besides the configuration
 
 
 class TableError(Exception):

@@ -15,13 +15,14 @@ Block diagram
 
     inp ──┬── Ci/2 ──► vgn ◄── Cf/2 (base, A, B) ──┐   nilecho_fbarray
           ├── Ci/2 ──► vgp ◄── Cf/2 (base, A, B) ──┤
-         Rin                                       │
-         vss      vgn, vgp ──► nilecho_ota ──► out ┴──► out (0.5 pF)
+         nilecho_input                             │
+         (Rin, discharge, limiter)                 │
+                  vgn, vgp ──► nilecho_ota ──► out ┴──► out (0.5 pF)
                   reset gate: vgn ◄─► vbn      hold gate: vgp ◄─► azo
 
     nilecho_aux    NMOS-pair OTA, (out - vref) ► azo, runs while the hold gate is closed
     nilecho_bias   beta multiplier with start-up ► vbn replica line, vcn, vcp, vbaux
-    nilecho_vref   res_high_po divider ► source follower ► vref
+    nilecho_vref   res_high_po divider ► source follower ► RC filter ► vref
     nilecho_ctrl   en, tx, gain[1:0] ► switch phases, sky130_fd_sc_hd cells
 
 The input capacitor Ci and the feedback capacitor Cf are each split into two halves, one on
@@ -29,6 +30,14 @@ the NMOS gate (vgn) and one on the PMOS gate (vgp) of the OTA, so both transcond
 on the signal and the mid-band gain is Ci/Cf. In transmit, vgn is reset to a replica line that
 sets the OTA current, and the aux drives vgp through the hold gate until out equals vref. In
 receive both gates float on the charge left by the auto-zero.
+
+The input cell holds inp at vss through Rin (300 kOhm), discharges it through 20 kOhm in
+transmit, and limits it in receive at 24 dB, where out saturates first. Without the limiter,
+an echo that saturates out moves vgn and vgp with the pin, and a near-field echo of 1 V
+would throw the held bias to a rail for the rest of the receive. The limiter holds the pin
+near 0.55 V and is silent for echoes in the linear range. Every device that inp or the
+discharge node reaches sits in an isolated p-well, so a 1 V echo of either polarity at
+-12 dB or a 0.9 V burst in transmit forward-biases no junction and reaches the pin whole.
 
 Pins
 ----
@@ -47,7 +56,8 @@ Pins
      - LNA output, at vref when auto-zeroed, for a load of up to 0.5 pF
    * - vref
      - output
-     - mid-supply reference, for the next stage's input
+     - mid-supply reference, for the next stage's input, filtered in band (see the vref
+       rows below)
    * - tx
      - input
      - high while the system transmits, runs the auto-zero loop
@@ -78,18 +88,19 @@ Modes
      - 1
      - transmit
      - vgn is reset to the vbn replica line, the aux drives vgp until out equals vref, every
-       capacitor group is in, and inp is discharged through 20 kOhm
+       capacitor group is in, inp is discharged through 20 kOhm, and the limiter is off
    * - 1
      - 0
      - receive
      - the reset and hold gates open, the OTA runs on the held charge at the selected gain,
        and the aux turns off once both halves of the hold gate are open, with azo pulled to
-       vdd
+       vdd. At 24 dB the limiter holds inp within about 0.55 V, and at 6 and -12 dB it is
+       off
    * - 0
      - x
      - power-down
-     - bias and vref are off, vgn is held at vss and vgp at vdd, and no output of the control
-       depends on tx or the gain pins
+     - bias and vref are off, vgn is held at vss and vgp at vdd, inp is discharged, the
+       limiter is off, and no output of the control depends on tx or the gain pins
 
 Timing rules
 ------------
@@ -126,9 +137,11 @@ Electrical characteristics
 Min and max are taken over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C),
 ss_hot (1.62 V, 85 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 85 C), at the conditions
 given. Typ is the figure at tt where the row has one run there. Every figure comes from the
-run of ``make test`` named in the source column, in ngspice. Extracted means that the OTA
-and the feedback array were simulated from their extracted layouts (capacitance only) and
-every other cell from its schematic with estimated wire loads. Model means the Verilog-A
+run of ``make test`` named in the source column, in ngspice. Extracted means that the six
+analog leaves (OTA, feedback array, input, aux, bias and vref) were simulated from their
+extracted layouts (capacitance only), the control from its routed gates, and the top level's
+few wires as estimated loads, since the whole block is not drawn yet. A cell's own rows
+come from its own configuration, on that cell alone. Model means the Verilog-A
 model, fitted at the same corner. Noise is a .noise estimate on the receive operating point,
 because ngspice has no periodic noise analysis.
 
@@ -181,20 +194,84 @@ on the model at tt (doc/model_records.md).
 Layout
 ------
 
-The OTA and the feedback array are drawn from the kit's device generators by one Magic
-script each. Both pass DRC and LVS in their own sign-off configurations. The control is
-placed and routed by the stock OpenROAD flow on sky130hd, and its routed gates are the ones
-that every SPICE bench simulates.
+Each analog leaf is drawn from the kit's device generators by one Magic script, and each
+passes DRC and LVS in its own sign-off configuration, where the area below is measured
+(area_um2 of ``signoff run signoff/CELL.toml``). The control is placed and routed by the
+stock OpenROAD flow on sky130hd, and its routed gates are the ones that every SPICE bench
+simulates. The whole block is not drawn yet, so the leaves still add up to more than one
+150 um element, mostly because of the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Budget (um2)
+     - Matching and wells
+   * - nilecho_fbarray
+     - 28,627
+     - 12,400
+     - 160 MIM units common-centroid with a ring of dummies, top plates on the held and group
+       nodes
+   * - nilecho_input
+     - 680
+     - 600
+     - clamp diodes in mirror image, three isolated p-wells under one deep n-well
+   * - nilecho_ota
+     - 2,803
+     - 2,500
+     - M1 and M4 in fingers, reset and hold gates with dummies beside their gates
+   * - nilecho_aux
+     - 566
+     - 600
+     - pair and mirror each common-centroid in one row with dummies
+   * - nilecho_bias
+     - 1,364
+     - 2,000
+     - PMOS mirrors in half-unit fingers interdigitated, XMna between the two halves of XMnb
+   * - nilecho_vref
+     - 1,915
+     - 2,500
+     - divider resistors interleaved on one centroid, follower and level shift in two
+       isolated p-wells
+   * - nilecho_ctrl
+     - 2,500 (die)
+     - 900
+     - routed on the stock power grid's 50 by 50 um die
+
+The input cell misses its budget by 80 um2, because the ring and strips of its three
+isolated p-wells take about 100 um2. The array, the control's die and the input cell stand in
+``signoff/pending`` until the whole block is drawn.
 
 .. figure:: nilecho_ota.png
 
-   nilecho_ota, 2,803 um2 as signoff run signoff/nilecho_ota.toml measures it. M1 and M4 are split into fingers, with the reset and hold gates
-   and their dummies beside the gates that they hold.
+   nilecho_ota. M1 and M4 are split into fingers, with the reset and hold gates and their
+   dummies beside the gates that they hold.
 
 .. figure:: nilecho_fbarray.png
 
-   nilecho_fbarray, 30,750 um2 as signoff run signoff/nilecho_fbarray.toml measures it. 160 MIM units in a common-centroid pattern with a ring of
-   dummy units.
+   nilecho_fbarray. 160 MIM units in a common-centroid pattern with a ring of dummy units,
+   and the switch rows below.
+
+.. figure:: nilecho_input.png
+
+   nilecho_input. Rin and the discharge resistor at the bottom, and above them the deep
+   n-well with the discharge pair, the limiter's pair and dummy, and its two clamp diodes.
+
+.. figure:: nilecho_aux.png
+
+   nilecho_aux. The input pair and the mirror load each in one row, with the azo pull-up
+   folded at the right edge.
+
+.. figure:: nilecho_bias.png
+
+   nilecho_bias. The PMOS mirror row on top, the beta multiplier below it, and the bent
+   resistors at the bottom.
+
+.. figure:: nilecho_vref.png
+
+   nilecho_vref. The divider and filter resistors, the follower and level shift in their
+   isolated p-wells, and the filter capacitor.
 
 .. figure:: nilecho_ctrl.png
 

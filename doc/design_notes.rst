@@ -243,3 +243,106 @@ between az falling and azb rising at ff_hot, 85 C, 1.98 V, against the 1 ns that
 skew_covered row first asked for. The fast corner's stronger drivers give less skew for the
 same loads. The skew that the bench covers at every corner and the routed skew that
 aux_release_order allows are both 0.5 ns, against 0.032 ns from the flow.
+The limiter let go of the pin
+-----------------------------
+
+The first limiter pulled its pair's gates down to the pair's common node through short
+nfets driven by az and ga, against a pfet pull-up of 0.42 by 5 um. With the pin at -0.5 V
+the common node took the pull-downs' sources there too, they turned on against the weak
+pull-up, and the limiter switched itself off. The pin reached 1.5 V and droop after the 1 V
+echo was 953 mV at ff_hot, 85 C, 1.98 V (``signoff sim`` of droop_large on the schematic).
+The pull-downs are now 1 um long and the pull-ups 0.5 um, so the gates stay at vdd.
+
+A clamped echo left charge on the transducer
+--------------------------------------------
+
+With the limiter holding, droop after the 1 V echo was still 108 mV at ff_hot. Two causes
+showed in the waveforms. The two diodes clamped at -0.70 and +0.59 V, because only one of
+them had its body on its source, and a clamped burst leaves the transducer charged. Even
+with matched diodes the pin kept 208 mV after the echo, because the ring-down is clamped
+on one half more than the other, and Rin took 3.6 us a decade to bleed it while out sat at
+a rail. The diodes now have their bodies on their gates, in mirror image, which also lowers
+their threshold as they turn on, and an always-on channel of about 150 kOhm beside them
+brings the pin back within 10 us. Droop after the echo fell to 34 mV at ff_hot and 22 mV at
+ss_hot.
+
+The limiter's turn-on moved out by 150 mV
+-----------------------------------------
+
+With the limiter in, plain droop at ff_hot, 85 C, 1.98 V went from 27 mV to 153 mV
+(``signoff sim`` of the droop bench on the schematic). At tx falling the limiter's pair and
+a switched bleed channel drew about 180 fC of channel charge from inp, and 1 mV at inp is
+16 mV at out at 24 dB, which decays only with inp's time constant of about 1 us. The bleed
+channel is now always on, the pair is 10 um wide in place of 40 um, and a dummy of one pair
+device's size on inp, driven by the complement, gives back the pair's charge. inp then holds
+1.0 mV 1 us after tx falls and the droop is back at 27 mV.
+
+Distortion at -12 dB after the bias cell was drawn
+--------------------------------------------------
+
+Drawing the bias cell in matched half-unit fingers lowered vcp by 20 mV at ss_cold, and the
+-12 dB echo's distortion there rose from 0.62 to 0.90 % (``signoff sim`` of echo_m12 on the
+schematic), because M3 neared triode at the top of the swing. XRcp is now 120 kOhm in
+place of 141 kOhm, which gives 0.46 %.
+
+Distortion at -12 dB at ss_hot
+------------------------------
+
+The first whole run with the new rows gave 1.16 % of distortion at ss_hot, against 1 %. The
+pin itself was clean (0.09 %). The -12 dB group's switches on vgp are a transmission gate,
+which at 1.62 V and 85 C conducts less than the nfet switch on vgn, so vgp carried three
+times the error of vgn (50 against 17 mV), and the inverter's even harmonics no longer
+cancelled. Widening the nfet on vgn made it worse (1.25 %) and narrowing it helped at ss_hot
+but gave 4.4 % at ss_cold. The pfets of the vgp-side group B tee are now twice as wide,
+which gives 0.12 to 0.46 % over the five corners on the schematic, and droop at ff_hot fell
+from 27 to 22 mV with the added p diffusion on vgp.
+
+vref filter too slow at ss_hot
+------------------------------
+
+The review's vref filter of 100 kOhm and a 20 by 20 um MOS capacitor, with the aux input on
+vref, settled to 1 mV in 2.61 us after enable at ss_hot, against the 2.5 us that the
+auto-zero budget leaves it. The filter resistor is now 59 kOhm, which settles in 1.70 us and
+leaves vref's in-band noise at 23 to 28 uVrms (``signoff run signoff/nilecho_vref.toml`` on
+the extracted cell).
+
+Drawing the aux, bias, vref and input cells
+-------------------------------------------
+
+These failures came up while drawing the four cells, each caught by ``signoff run`` on the
+cell's own configuration.
+
+- LVS counted dummies whose gates sat on a mirror's gate bar, or on vss, as real devices,
+  because only a dummy whose gate, drain and source share one net is dropped. Each dummy's
+  gate now goes to its own strips.
+- Labels on metal inside a generator's subcell were not seen as ports. Each port has a pad
+  of its own in the top cell.
+- Guard rings of separate generator cells that touched gave contact and tap spacing errors.
+  Devices now stand at least 0.3 um apart, ring to ring.
+- In the vref cell, Magic joined the two isolated p-wells, and so mid, the follower and both
+  bodies, until the two rings stood 1.2 um apart.
+- Bent resistors drawn in 10 um segments came out at half the length that LVS expected. The
+  segments now carry the schematic's length, and bent resistors keep the PCell's l.
+- In the input cell the far end of the 18 um bleed channel lay more than 15 um from a tap of
+  its p-well (LU.2.1). The p-well's tap now also runs along the top of the clamp row.
+- The 20 um azo pull-up of the aux is drawn as two 10 um halves in series, which moves its
+  current by at most 3 % (0.933 against 0.907 uA at ff_hot).
+
+The new startup reading
+-----------------------
+
+The startup bench read the beta multiplier's current through the named resistor XRbeta,
+which the extracted bias cell no longer has. Each copy of the block now puts the voltage
+across the drawn resistor onto a bench resistor of the same size, and the bench reads the
+current there. A test holds the bench's copy to the cell's size.
+
+Gate oxide stress in the input cell
+-----------------------------------
+
+The ties that hold the discharge and limiter gates on their common nodes in receive (XMdt,
+XMlt1, XMlt2) have their gates on azb, az or ga, while their sources follow inp down to
+about -0.8 V on a 1 V echo at -12 dB. Their gate oxide then sees up to 2.8 V at 1.98 V,
+more than the 1.98 V that the kit's 1.8 V devices are rated for, for the length of each
+echo's negative half. No row checks it and signoff does not check voltages across devices.
+The kit's thick-oxide devices would remove it, but they are not among the devices that
+this design may use.

@@ -182,3 +182,76 @@ figures in the second column are from those runs (schematic, ngspice).
        (see the design notes). The delay cells left the control with DR15, and standby at that
        crossing is now 0.00018 uA on the schematic.
      - standby_corners, and the crossed-corner table
+
+Review of the drawn core
+------------------------
+
+A review of the circuit with the OTA and the array drawn, and a review of the repair plan,
+found seven more cases. The failing cases of DR18, DR20 and DR22 were run here on the
+landed tree (OTA and array extracted, ``signoff sim``) before any repair, with the figures
+given below. DR21 was not run as a separate case, because its fix was drawn in from the
+start. DR19 and DR24 belong to the whole-block layout, which is the next piece of work and
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - vref carried 132 to 209 uVrms from 2.5 to 7.5 MHz, so a next stage that reads out
+       against vref saw 13.9 uVrms of input noise at tt, against 12.
+     - serious
+     - A low-pass of 59 kOhm (res_high_po, 0.35 um) and a 3.4 pF MOS capacitor between the
+       follower and the pin. 100 kOhm settled too slowly at ss_hot (see the design notes).
+     - noise_vref at every corner, and the vref cell's own rows (vref_error, vref_noise)
+   * - DR19
+     - The drawn parts alone take more than the 22,500 um2 of one 150 um element.
+     - serious
+     - Each new cell is drawn to its area budget here. The compact array, the top level and
+       its area row come next.
+     - each cell's area_um2, and the pending items of the whole-block layout
+   * - DR20
+     - At -12 dB a 1 V source put +1.22 and -0.71 V on the pin at tt, because the discharge
+       switch's n+ drain followed inp below vss. Distortion was 1.42 %.
+     - serious
+     - Rin and the transmit discharge move into the new leaf nilecho_input. The discharge is
+       an anti-series nfet pair in an isolated p-well.
+     - echo_pin_m12db, distortion_m12db, droop_large_m12db
+   * - DR21
+     - An anti-series pair with both gates at vss still conducts once its common node
+       follows inp to -1 V.
+     - serious
+     - In receive both gates sit on the pair's common node through an nfet driven by azb, and
+       a long pfet pulls them up in transmit. The p-well is its own net, with deep n-well on
+       vdd.
+     - the DR20 rows, and input_blocking on the input cell alone
+   * - DR22
+     - A 1 V source at 24 dB put 1.31 V on the pin, took vgp to 2.16 V and vgn to -0.10 V,
+       and shifted out by 913 mV for the rest of the receive at ff_hot, 85 C, 1.98 V.
+     - serious
+     - An input limiter in nilecho_input, on in receive at 24 dB only. See the notes below
+       the table.
+     - droop_large_24db, droop_large_6db, droop_large_m12db, and noise, gain and droop with
+       the limiter in place
+   * - DR23
+     - Resistors 1 um wide did not fit the bias and vref budgets.
+     - moderate
+     - Every resistor of bias, vref and input is res_high_po at 0.35 um, bent.
+     - the area_um2 of nilecho_bias, nilecho_vref and nilecho_input
+   * - DR24
+     - The control's stock power grid needs a 50 by 50 um die.
+     - moderate
+     - Not done here. The control's own grid and small die come with the whole-block layout.
+     - a pending item until then
+
+The limiter is an anti-series pair like the discharge one, which joins inp to two
+diode-connected nfets whose bodies sit on their gates, in mirror image. At 85 C it holds the
+pin between 0.55 and 0.6 V, which keeps vgn above 0.2 V and vgp at least 0.17 V under vdd
+(``signoff sim`` of droop_large on the schematic). The discharge, the limiter and
+its gate drive all sit in three isolated p-wells, so no junction that follows inp can
+forward-bias to the substrate. The design notes give the three steps it took to get there.

@@ -4,28 +4,10 @@ cellname rename (UNNAMED) nilecho_fbarray
 load nilecho_fbarray
 
 # HELPERS
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square via1 $x $y 0.13
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    square metal3 $x $y 0.3
-    square via2 $x $y 0.14
 }
 
 proc via3 {x y} {
@@ -114,16 +96,6 @@ proc measure_fingers {cell nf} {
     return [dict merge [outline $bounds] [dict create \
         top $top strips $strips pitch $pitch \
         gx $gx gy [expr {([lindex $pad 1] + [lindex $pad 3]) * 0.0025}]]]
-}
-
-set port_index 0
-proc pin {name layer x y} {
-    global port_index
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    select area label
-    port make [incr port_index]
-    select clear
 }
 
 # UNIT CELL
@@ -283,7 +255,7 @@ rect metal3 $inp_bus_left [expr {[lindex $row_y 7] - 4.7}] $inp_bus_right [expr 
 # holder are multi-finger devices (w/l x nf, w per finger), so that a held node
 # sits on their shared inner strips only and carries the least n-diffusion.
 set nfet {}
-foreach {w l} {2 0.15  0.42 0.3  0.5 0.5  0.42 0.15  1 0.5  4 0.15  1 0.15} {
+foreach {w l} {0.42 0.3  0.5 0.5  0.42 0.15  1 0.5  4 0.15  1 0.15} {
     dict set nfet $w/$l [device nfet_01v8 w $w l $l topc 0]
 }
 # At l = 0.15 the kit alternates the poly contacts of a multi-finger device top
@@ -296,8 +268,6 @@ set pfet {}
 foreach {w l} {0.42 0.3  0.5 0.5  1 0.5  4 0.15  10 0.15} {
     dict set pfet $w/$l [device pfet_01v8 w $w l $l topc 0]
 }
-set rin [device res_high_po_0p35 l 100]
-set rtx [device res_high_po_0p35 l 20]
 set shape {}
 foreach {size cell} [concat $nfet $pfet] {
     if {[regexp {x(\d+)$} $size -> nf]} {
@@ -305,9 +275,6 @@ foreach {size cell} [concat $nfet $pfet] {
     } else {
         dict set shape $cell [measure $cell]
     }
-}
-foreach cell [list $rin $rtx] {
-    dict set shape $cell [measure $cell]
 }
 
 # SWITCH ROWS
@@ -317,7 +284,6 @@ foreach cell [list $rin $rtx] {
 # group-node devices at the right, so that no rail of a group node passes a held
 # gate's terminals.
 set n_row {
-    n 2/0.15 rtx vss az
     n 0.42/0.3 vgn vgn azb
     n 0.5/0.5 vgn vgn azb
     n 5/0.15x2 midb vgn gb
@@ -351,10 +317,18 @@ set p_row {
     p 10/0.15 mpb vgp gbb
     p 10/0.15 vgp mpb gbb
     p 10/0.15 mpb vgp gbb
+    p 10/0.15 vgp mpb gbb
+    p 10/0.15 mpb vgp gbb
+    p 10/0.15 vgp mpb gbb
+    p 10/0.15 mpb vgp gbb
     p 4/0.15 vgp mpa gab
     p 4/0.15 mpa vgp gab
     p 0.5/0.5 mtap vgp azb
     p 0.5/0.5 vgp mtbp azb
+    p 10/0.15 mpb nbp gbb
+    p 10/0.15 nbp mpb gbb
+    p 10/0.15 mpb nbp gbb
+    p 10/0.15 nbp mpb gbb
     p 10/0.15 mpb nbp gbb
     p 10/0.15 nbp mpb gbb
     p 10/0.15 mpb nbp gbb
@@ -497,24 +471,22 @@ proc gate_rails {gates order y0 step} {
 }
 
 # BANK FLOOR PLAN
-# Rin and Rtx stand at the far left, then the vss spine and the control
-# verticals, then the two device rows: the vgn half above, the vgp half below.
-set x_rtx -131.0
-set x_spine [expr {$x_rtx - 7.5}]
-set x_rin [expr {$x_rtx - 9.5}]
+# The vss spine and the control verticals stand at the far left, then the two
+# device rows: the vgn half above, the vgp half below.
+set x_left -131.0
+set x_spine [expr {$x_left - 7.5}]
 set y_n -14.0
 set rail_step 0.7
 set gate_order {ga gb gab gbb az azb}
 
-set rtx_shape [dict get $shape $rtx]
-set x0 [expr {$x_rtx + [dict get $rtx_shape half] + $ring_gap}]
+set x0 [expr {$x_left + 2.0}]
 
 lassign [place_row $n_row $x0 $y_n] n_terms n_gates n_top n_bottom n_end n_well
 # vbn and vref run under the held rail along its whole length as a shield
-set n_order {nan nbn midb mida mtan mtbn rtx vss vbn - - vgn}
+set n_order {nan nbn midb mida mtan mtbn - - vbn - - vgn}
 set n_rail0 [expr {$n_top + 1.0}]
 set n_span [rails $n_terms $n_order $n_rail0 $rail_step \
-    [dict create rtx $x_rtx vss $x_spine vgn $bus_x(vgn) nan $bus_x(nan) nbn $bus_x(nbn) vbn [list [expr {$x_spine + 1.0}] $bus_x(vgn)]]]
+    [dict create vgn $bus_x(vgn) nan $bus_x(nan) nbn $bus_x(nbn) vbn [list [expr {$x_spine + 1.0}] $bus_x(vgn)]]]
 set n_gate0 [expr {$n_bottom - 1.0}]
 set n_gspan [gate_rails $n_gates $gate_order $n_gate0 $rail_step]
 
@@ -533,7 +505,7 @@ set p_gspan [gate_rails $p_gates $gate_order $p_gate0 $rail_step]
 # control verticals join the two rows' control rails
 set k 0
 foreach net $gate_order {
-    set xv [expr {$x_rtx - 2.0 - 0.8 * $k}]
+    set xv [expr {$x_left - 2.0 - 0.8 * $k}]
     set yn [lindex [dict get $n_gspan $net] 2]
     set yp [lindex [dict get $p_gspan $net] 2]
     rect metal1 [expr {$xv - 0.15}] $yp [expr {$xv + 0.15}] $yn
@@ -545,71 +517,25 @@ foreach net $gate_order {
     incr k
 }
 
-# RESISTORS
-# Rtx stands beside both rows, so its ring joins both rows' rings.
-set y_rtx [expr {($y_n + $y_p) / 2}]
-put $rtx $x_rtx $y_rtx
-set rin_shape [dict get $shape $rin]
-set y_rin -46.0
-set rin_top [expr {$y_rin + [dict get $rin_shape top] - 1.05}]
-set rin_bottom [expr {$y_rin + [dict get $rin_shape bottom] + 1.05}]
-set rin_pitch [expr {2 * [dict get $rin_shape half] + $ring_gap}]
-foreach k {0 1 2} { put $rin [expr {$x_rin - $k * $rin_pitch}] $y_rin }
-foreach k {1 2} { bridge [expr {$x_rin - $k * $rin_pitch + [dict get $rin_shape half]}] $y_rin }
-set x_rin2 [expr {$x_rin - $rin_pitch}]
-set x_rin3 [expr {$x_rin - 2 * $rin_pitch}]
-# Rin1 and Rin2 at the bottom, Rin2 and Rin3 at the top
-rect metal1 $x_rin2 [expr {$rin_bottom - 0.3}] $x_rin [expr {$rin_bottom + 0.3}]
-rect metal1 $x_rin3 [expr {$rin_top - 0.3}] $x_rin2 [expr {$rin_top + 0.3}]
-# Rin3 to vss
-via1 $x_rin3 $rin_bottom
-rect metal2 [expr {$x_rin3 - 0.16}] [expr {$rin_bottom - 0.15}] [expr {$x_spine + 0.2}] [expr {$rin_bottom + 0.15}]
-
-# Rtx to rtx rail and inp
-set rtx_top [expr {$y_rtx + [dict get $rtx_shape top] - 1.05}]
-set rtx_bottom [expr {$y_rtx + [dict get $rtx_shape bottom] + 1.05}]
-set y_rtx_rail [lindex [dict get $n_span rtx] 2]
-rect metal1 [expr {$x_rtx - 0.13}] $rtx_top [expr {$x_rtx + 0.13}] $y_rtx_rail
-via1 $x_rtx $y_rtx_rail
-
-# inp from its bus to Rtx and Rin1, on met3
-set y_inp [lindex $row_y 5]
-rect metal3 $x_rin [expr {$y_inp - 0.3}] $inp_bus_left [expr {$y_inp + 0.3}]
-rect metal3 [expr {$x_rin - 0.3}] $y_inp [expr {$x_rin + 0.3}] $rin_top
-via2 $x_rin $rin_top
-via1 $x_rin $rin_top
-rect metal3 [expr {$x_rtx - 0.3}] $y_inp [expr {$x_rtx + 0.3}] $rtx_bottom
-via2 $x_rtx $rtx_bottom
-via1 $x_rtx $rtx_bottom
-
 # TAPS
-# Only vss taps the substrate. The rings of Rtx and the nfets beside it, of the
-# nfets at the right end of the lower row, and of Rin reach the vss spine on met2.
-# The pfet rings go to vdd.
+# Only vss taps the substrate. The rings of the nfets at both ends of the rows
+# reach the vss spine on met2. The pfet rings go to vdd.
 proc ring_tap {x y} {
     rect viali [expr {$x - 0.085}] [expr {$y - 0.3}] [expr {$x + 0.085}] [expr {$y + 0.3}]
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.35}] [expr {$x + 0.13}] [expr {$y + 0.35}]
 }
-set rtx_ring [expr {$x_rtx - [dict get $rtx_shape half]}]
-set y_tap [expr {$y_rtx - 10.0}]
-ring_tap $rtx_ring $y_tap
-via1 $rtx_ring $y_tap
-rect metal2 $x_spine [expr {$y_tap - 0.15}] $rtx_ring [expr {$y_tap + 0.15}]
-set rtx_right [expr {$x_rtx + [dict get $rtx_shape half]}]
-bridge $rtx_right $y_n
-bridge $rtx_right $y_p
+foreach y_row [list $y_n $y_p] {
+    ring_tap $x0 $y_row
+    via1 $x0 $y_row
+    rect metal2 $x_spine [expr {$y_row - 0.15}] [expr {$x0 + 0.16}] [expr {$y_row + 0.15}]
+}
 set y_vss [expr {$p_bottom - 0.6}]
 ring_tap $p_end $y_p
 rect metal1 [expr {$p_end - 0.13}] $y_vss [expr {$p_end + 0.13}] $y_p
 via1 $p_end $y_vss
 rect metal2 $x_spine [expr {$y_vss - 0.15}] [expr {$p_end + 0.16}] [expr {$y_vss + 0.15}]
-set rin_ring [expr {$x_rin + [dict get $rin_shape half]}]
-ring_tap $rin_ring $y_rin
-via1 $rin_ring $y_rin
-rect metal2 $rin_ring [expr {$y_rin - 0.15}] $x_spine [expr {$y_rin + 0.15}]
-set spine_top [lindex [dict get $n_span vss] 2]
-rect metal2 [expr {$x_spine - 0.3}] [expr {min($rin_bottom, $y_vss) - 0.15}] [expr {$x_spine + 0.3}] [expr {$spine_top + 0.15}]
-pin vss metal2 $x_spine [expr {($y_rin + $y_rtx) / 2}]
+rect metal2 [expr {$x_spine - 0.3}] [expr {$y_vss - 0.15}] [expr {$x_spine + 0.3}] [expr {$y_n + 0.15}]
+pin vss metal2 $x_spine [expr {($y_n + $y_p) / 2}]
 
 set pfet_ring [expr {[lindex $p_well 0] + 0.265}]
 ring_tap $pfet_ring $y_p

@@ -4,34 +4,7 @@ cellname rename (UNNAMED) nilecho_ota
 load nilecho_ota
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# A generator cell is symmetric about its origin, so its origin goes to (x, y).
-proc center {name x y} {
-    select cell $name
-    set bounds [select bbox]
-    set dx [expr {round($x / 0.005 - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0)}]
-    set dy [expr {round($y / 0.005 - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0)}]
-    if {$dx != 0} {move e $dx}
-    if {$dy != 0} {move n $dy}
-    select clear
-}
-
-proc place {name device x y args} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sky130::$device $name {*}$args
-    center $name $x $y
-}
-
-proc place_turned {name device x y args} {
-    place $name $device $x $y {*}$args
-    select cell $name
-    clockwise 90
-    center $name $x $y
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Via1 on stripe x of a device, over y1 to y2, with metal1 widened under it
 proc stripe_via {x y1 y2} {
@@ -50,16 +23,6 @@ proc strap {x0 pitch first last y1 y2} {
 proc pad_via {x y} {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-set port_index 0
-proc pin {name layer x y} {
-    global port_index
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
-    select area label
-    port make [incr port_index]
-    select clear
 }
 
 # CORE STACK

@@ -12,7 +12,7 @@ LEAVES = [os.path.basename(path)[:-3] for path in CELLS] + ["nilecho_ctrl"]
 
 
 def test_every_cell_file_is_read():
-    assert len(CELLS) == 6
+    assert len(CELLS) == 7
 
 
 @pytest.mark.parametrize("path", CELLS, ids=os.path.basename)
@@ -92,3 +92,22 @@ def test_changed_wiring_is_seen(tmp_path):
     swapped = tmp_path / "swapped.sp"
     swapped.write_text(text.replace("Xaux out vref azo", "Xaux vref out azo"))
     assert leaf_instances(str(swapped), {}) != leaf_instances(os.path.join(ROOT, "cells", "nilecho_lna.sp"), {})
+
+
+# THE STARTUP BENCH'S COPY OF XRBETA
+def resistor_sizes(path, names):
+    with open(path) as handle:
+        text = handle.read()
+    sizes = {}
+    for _, line in logical_lines(text):
+        words = line.split()
+        if words[0] in names:
+            sizes[words[0]] = {word.split("=")[0]: float(word.split("=")[1]) for word in words if "=" in word}
+    return sizes
+
+
+def test_startup_copies_the_beta_resistor():
+    cell = resistor_sizes(os.path.join(ROOT, "cells", "nilecho_bias.sp"), {"XRbeta"})
+    copies = resistor_sizes(os.path.join(ROOT, "benches", "startup.sp"), {"Xrbeta1", "Xrbeta2", "Xrbeta3"})
+    assert len(copies) == 3
+    assert all(copy == cell["XRbeta"] for copy in copies.values())

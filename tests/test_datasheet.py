@@ -1,6 +1,6 @@
 import pytest
 
-from datasheet import read_curve, read_table, read_values, replace_block, results_table, row_names, typical
+from datasheet import CONFIGS, read_curve, read_table, read_values, replace_block, results_table, row_names, typical
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,8 @@ def test_unknown_wording_fails(tmp_path):
 def test_results_table_lists_every_row(tmp_path):
     table = read_table(write(tmp_path, "table.md", TABLE))
     run = {"table": table, "names": ["gain", "noise"]}
-    text = results_table({"nilecho": run, "nilecho_ota": {"table": [], "names": []}, "nilecho_fbarray": {"table": [], "names": []}})
+    empty = {"table": [], "names": []}
+    text = results_table({config: run if config == "nilecho" else empty for config in CONFIGS})
     assert "| nilecho | noise | at most 12 uV | 10.2 uV | ff_hot | met on the schematic |" in text
     assert len(text.splitlines()) == 4
 
