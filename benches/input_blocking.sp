@@ -56,6 +56,13 @@ while k <= 20
 end
 let block_ua = 1e6 * block
 echo "extremes = $&count"
-echo "block_ua = $&block_ua"
+
+* Fewer extremes would leave block at a low value that passes, so the figure is
+* printed only when all twenty were found.
+if count = 20
+  echo "block_ua = $&block_ua"
+else
+  echo "input_blocking: $&count of 20 extremes found"
+end
 .endc
 .end

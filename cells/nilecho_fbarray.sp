@@ -42,12 +42,14 @@ XMSAP mpa gab vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XMGBPN1 nbp gb mpb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56 $ 750 Ohm for the pair with the pfets
 * At ss_hot the vgp half's transmission gate conducted less than the nfet on vgn, the
 * two halves' errors at -12 dB differed threefold and the OTA's even harmonics no longer
-* cancelled (1.16 % at the pin's 1 V echo). The pfets are twice as wide as the nfets.
+* cancelled (1.16 % at the pin's 1 V echo). The outer pfet is twice as wide as the nfet.
+* The inner one stays at 40 um, because twice its p diffusion on vgp raised droop at
+* ss_hot, 1.62 V from 24 to 35 mV.
 XMGBPP1 nbp gbb mpb vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=14.5 pd=94 ps=112
 * The pfet junctions on vgp leak towards vdd and offset the nfet ones, so only the nfet
 * half is narrowed.
 XMGBPN2 vgp gb mpb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMGBPP2 mpb gbb vgp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=14.5 pd=94 ps=112
+XMGBPP2 mpb gbb vgp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56
 * A rail-to-rail echo takes the dropped plate 0.4 V above vdd, and the outer pfet then
 * drives mpb. The holder keeps mpb under vdd, or the inner pfet turns on into vgp.
 XMSBP mpb gbb vref vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48

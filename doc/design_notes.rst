@@ -293,9 +293,11 @@ pin itself was clean (0.09 %). The -12 dB group's switches on vgp are a transmis
 which at 1.62 V and 85 C conducts less than the nfet switch on vgn, so vgp carried three
 times the error of vgn (50 against 17 mV), and the inverter's even harmonics no longer
 cancelled. Widening the nfet on vgn made it worse (1.25 %) and narrowing it helped at ss_hot
-but gave 4.4 % at ss_cold. The pfets of the vgp-side group B tee are now twice as wide,
-which gives 0.12 to 0.46 % over the five corners on the schematic, and droop at ff_hot fell
-from 27 to 22 mV with the added p diffusion on vgp.
+but gave 4.4 % at ss_cold. Doubling both pfets of the vgp-side group B tee gave 0.12 to
+0.46 % over the five corners on the schematic, but on the extracted array the inner pfet's
+added p diffusion on vgp raised droop at ss_hot, 1.62 V from 24 to 35 mV (scratch runs of
+the droop and echo_m12 decks of the CI run). Only the outer pfet is now twice as wide, which
+gives 0.73 % at ss_hot on the extracted cells and leaves droop at 24 mV there.
 
 vref filter too slow at ss_hot
 ------------------------------

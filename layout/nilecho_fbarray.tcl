@@ -317,10 +317,6 @@ set p_row {
     p 10/0.15 mpb vgp gbb
     p 10/0.15 vgp mpb gbb
     p 10/0.15 mpb vgp gbb
-    p 10/0.15 vgp mpb gbb
-    p 10/0.15 mpb vgp gbb
-    p 10/0.15 vgp mpb gbb
-    p 10/0.15 mpb vgp gbb
     p 4/0.15 vgp mpa gab
     p 4/0.15 mpa vgp gab
     p 0.5/0.5 mtap vgp azb
