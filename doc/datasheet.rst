@@ -126,8 +126,8 @@ every electrical characteristic in this datasheet to hold.
 
 - From tx falling to the end of receive, vdd must not step or drift by more than 1 mV. At the
   worst output shift of 7.5 mV per mV, that adds at most 7.5 mV to the droop. The worst droop
-  of any run, 33 mV after a rail-to-rail echo in ``make crossed`` (extracted OTA and array),
-  then stays under 50 mV.
+  of any run, 41.5 mV after a rail-to-rail echo at ss with low passives, 85 C, 1.62 V in
+  ``make crossed`` (six extracted cells), then stays under 50 mV.
 - Supply ripple from 2.5 to 7.5 MHz must stay under 12 uVrms. Referred to the input at -6 dB
   it then adds at most 6 uVrms, which keeps the total input noise under 12 uVrms.
 
@@ -156,8 +156,8 @@ reruns the settle_steady and droop decks of that run to write their waveforms.
 .. figure:: plots/gain.png
 
    Gain against frequency at the three settings, tt, from 100 kHz to 100 MHz, the band that
-   the model is fitted over. Solid lines are the transistor circuit with the extracted OTA and
-   array, and dashed lines the fitted model.
+   the model is fitted over. Solid lines are the transistor circuit with the six extracted
+   cells, and dashed lines the fitted model.
 
 .. figure:: plots/noise.png
 
@@ -166,13 +166,13 @@ reruns the settle_steady and droop decks of that run to write their waveforms.
 
 .. figure:: plots/autozero.png
 
-   Auto-zero after enable at tt, extracted OTA and array. en rises at 1 us and the first
+   Auto-zero after enable at tt, six extracted cells. en rises at 1 us and the first
    transmit starts at 10 us.
 
 .. figure:: plots/receive_85c.png
 
    Change of out through 200 us of receive at 85 C and 1.98 V, from its level 0.1 us before
-   tx falls, extracted OTA and array.
+   tx falls, six extracted cells.
 
 Model
 -----

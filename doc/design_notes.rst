@@ -179,9 +179,9 @@ In the first ``make crossed`` run, at ss with low passives, the 1.0 V burst sour
 Crossed corners on the extracted cells
 --------------------------------------
 
-The last ``make crossed`` run (136 runs of ``signoff sim``, the OTA and the array from their
-extracted layouts, the control from its routed gates, and the model bench among them) met
-every row at all eight crossings. The logic and flow benches are not run there, because no
+The ``make crossed`` run before the input cell and the four other leaves were drawn (136
+runs of ``signoff sim``, the OTA and the array from their extracted layouts, the control from
+its routed gates, and the model bench among them) met every row at all eight crossings. The logic and flow benches are not run there, because no
 corner bears on them. The smallest margins were the aux loop's phase margin, 46.2 degrees at
 fs, 0 C, 1.62 V, the noise, 10.3 uVrms at ff, 85 C, 1.62 V, and droop after the rail-to-rail
 echo, 33.0 mV at sf, 85 C, 1.62 V. The run before the routed control gave 34.2 mV there. Two settling
@@ -348,3 +348,14 @@ more than the 1.98 V that the kit's 1.8 V devices are rated for, for the length 
 echo's negative half. No row checks it and signoff does not check voltages across devices.
 The kit's thick-oxide devices would remove it, but they are not among the devices that
 this design may use.
+
+Distortion at -12 dB at the fs, 0 C crossing
+--------------------------------------------
+
+``make crossed`` on the six extracted cells met every row at its eight crossings except the
+-12 dB echo's distortion at fs, 0 C, 1.62 V, which read 2.26 % against 1 %. A rerun of that
+case wrote vgn and vgp out, and vgp carried 53 mV of error against 10 mV on vgn. At that
+crossing the slow pfets and the low supply leave the vgp-side group B transmission gate much
+weaker than the nfet switch on vgn. On the schematic a 20 um inner nfet on vgp gave 2.07 %
+and a 40 um one 1.69 %, so a resize does not reach 1 %. The case stands in
+``signoff/pending``. The five locked corners hold it to 0.73 % at worst.

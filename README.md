@@ -39,55 +39,68 @@ at each corner. The logic and flow rows run once and judge their own corners.
 
 | Configuration | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| nilecho | gain | at least 22.5, at most 25.5 dB | 23.68 dB | ff_hot | met on the schematic |
-| nilecho | bandwidth | at least 10 MHz | 23.764 MHz | ss_hot | met on the schematic |
-| nilecho | noise | at most 12 uV | 10.226 uV | ff_hot | met on the schematic |
-| nilecho | settle_steady | at most 20 mV | 7.5166 mV | ss_cold | met on the schematic |
-| nilecho | settle_ramp | at most 20 mV | 4.8511 mV | ss_cold | met on the schematic |
-| nilecho | settle_burst | at most 20 mV | 3.0017 mV | ss_cold | met on the schematic |
-| nilecho | droop | at most 50 mV | 10.062 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
-| nilecho | rx_power | at most 0.5 mW | 0.30312 mW | tt | met on the schematic |
-| nilecho | model_gain | at most 0.5 dB | 0.0147 dB | ff_cold | met on the schematic |
-| nilecho | standby | at most 2 uA | 0.0044144 uA | ff_hot | met on the schematic (stretch) |
-| nilecho | function_tt | at least 22.5, at most 25.5 dB | 23.74 dB | tt | met on the schematic |
-| nilecho | function | at least 22.5, at most 25.5 dB | 23.683 dB | ff_hot | met on the schematic |
-| nilecho | stability_main | at least 45 deg | 59.95 deg | ss_cold | met on the schematic |
-| nilecho | stability_aux | at least 45 deg | 85.269 deg | tt | met on the schematic |
-| nilecho | startup | at least 2 uA | 2.2774 uA | ss_cold | met on the schematic |
-| nilecho | gain_mismatch | at least 22.5, at most 25.5 dB | 23.683 dB | tt sample 7 | met on the schematic |
-| nilecho | settle_mismatch | at most 20 mV | 2.5689 mV | tt sample 2 | met on the schematic |
-| nilecho | droop_mismatch | at most 50 mV | 4.7451 mV | tt temp=85 sample 13 | met on the schematic |
+| nilecho | gain | at least 22.5, at most 25.5 dB | 23.631 dB | ff_hot | met on the schematic |
+| nilecho | bandwidth | at least 10 MHz | 22.631 MHz | ss_hot | met on the schematic |
+| nilecho | noise | at most 12 uV | 10.785 uV | ff_hot | met on the schematic |
+| nilecho | settle_steady | at most 20 mV | 7.9337 mV | ss_cold | met on the schematic |
+| nilecho | settle_ramp | at most 20 mV | 3.7259 mV | ss_hot | met on the schematic |
+| nilecho | settle_burst | at most 20 mV | 2.3769 mV | ff_hot | met on the schematic |
+| nilecho | droop | at most 50 mV | 24.142 mV | ss_hot temp=85 vdd=1.62 | met on the schematic |
+| nilecho | rx_power | at most 0.5 mW | 0.28483 mW | tt | met on the schematic |
+| nilecho | model_gain | at most 0.5 dB | 0.0222 dB | ff_cold | met on the schematic |
+| nilecho | standby | at most 2 uA | 0.0045471 uA | ff_hot | met on the schematic (stretch) |
+| nilecho | function_tt | at least 22.5, at most 25.5 dB | 23.686 dB | tt | met on the schematic |
+| nilecho | function | at least 22.5, at most 25.5 dB | 23.63 dB | ff_hot | met on the schematic |
+| nilecho | stability_main | at least 45 deg | 60.319 deg | ss_cold | met on the schematic |
+| nilecho | stability_aux | at least 45 deg | 79.256 deg | tt | met on the schematic |
+| nilecho | startup | at least 2 uA | 2.4749 uA | ss_cold | met on the schematic |
+| nilecho | gain_mismatch | at least 22.5, at most 25.5 dB | 23.613 dB | tt sample 7 | met on the schematic |
+| nilecho | settle_mismatch | at most 20 mV | 3.7771 mV | tt sample 6 | met on the schematic |
+| nilecho | droop_mismatch | at most 50 mV | 22.718 mV | tt temp=85 sample 14 | met on the schematic |
 | nilecho | logic_bench | at most 0 count | 0 count | tt | met |
 | nilecho | logic_reset | at most 0 count | 0 count | tt | met |
 | nilecho | flow_violations | at most 0 count | 0 count | tt | met |
 | nilecho | flow_setup | at least 0 ns | 4.866 ns | tt | met |
 | nilecho | flow_hold | at least 0 ns | 4.138 ns | tt | met |
-| nilecho | gain_6db | at least 4.5, at most 7.5 dB | 6.2803 dB | ss_cold | met on the schematic |
-| nilecho | gain_m12db | at least -13.5, at most -10.5 dB | -11.505 dB | ff_hot | met on the schematic |
-| nilecho | burst_pin | at least 0.9 V | 0.94085 V | ss_hot | met on the schematic |
-| nilecho | droop_echo | at most 50 mV | 10.928 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
-| nilecho | droop_burst | at most 50 mV | 9.9999 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
-| nilecho | droop_rail | at most 50 mV | 24.361 mV | tt temp=85 vdd=1.62 | met on the schematic |
-| nilecho | rail_pin | at least 200 mV | 297.32 mV | tt temp=85 vdd=1.98 | met on the schematic |
-| nilecho | droop_skew | at most 50 mV | 16.083 mV | ff_hot azload=150f temp=85 vdd=1.98 | met on the schematic |
-| nilecho | release_order | at least 0 ns | 1.78 ns | ff_hot azload=150f temp=85 vdd=1.98 | met on the schematic |
-| nilecho | skew_covered | at least 0.5 ns | 0.87 ns | ff_hot azload=600f temp=85 vdd=1.98 | met on the schematic |
+| nilecho | gain_6db | at least 4.5, at most 7.5 dB | 6.2814 dB | ss_cold | met on the schematic |
+| nilecho | gain_m12db | at least -13.5, at most -10.5 dB | -11.506 dB | ff_hot | met on the schematic |
+| nilecho | burst_pin | at least 0.9 V | 0.94181 V | ss_hot | met on the schematic |
+| nilecho | droop_echo | at most 50 mV | 10.711 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
+| nilecho | droop_burst | at most 50 mV | 9.8218 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
+| nilecho | droop_rail | at most 50 mV | 40.107 mV | ss_hot temp=85 vdd=1.62 | met on the schematic |
+| nilecho | rail_pin | at least 200 mV | 294.15 mV | ss_hot temp=85 vdd=1.98 | met on the schematic |
+| nilecho | noise_vref | at most 12 uV | 11.018 uV | ff_hot | met on the schematic |
+| nilecho | echo_pin_m12db | at least 1 V | 1.0419 V | ss_cold | met on the schematic |
+| nilecho | distortion_m12db | at most 1 % | 0.72512 % | ss_hot | met on the schematic |
+| nilecho | droop_large_24db | at most 50 mV | 35.768 mV | ss_hot temp=85 vdd=1.62 | met on the schematic |
+| nilecho | droop_large_6db | at most 50 mV | 6.6722 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
+| nilecho | droop_large_m12db | at most 50 mV | 1.794 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
+| nilecho | droop_skew | at most 50 mV | 23.123 mV | ss_hot azload=150f temp=85 vdd=1.62 | met on the schematic |
+| nilecho | release_order | at least 0 ns | 1.92 ns | ff_hot azload=150f temp=85 vdd=1.98 | met on the schematic |
+| nilecho | skew_covered | at least 0.5 ns | 0.76 ns | ff_hot azload=600f temp=85 vdd=1.98 | met on the schematic |
 | nilecho | aux_release_order | at most 0.5 ns | 0.032 ns | tt | met |
 | nilecho | routed_as_simulated | at most 0 count | 0 count | tt | met |
-| nilecho | droop_junctions | at most 50 mV | 19.009 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
-| nilecho | model_bandwidth | at least 10 MHz | 23.793 MHz | ss_hot | met on the schematic |
-| nilecho | model_noise | at most 12 uV | 10.222 uV | ff_hot | met on the schematic |
-| nilecho | model_bandwidth_error | at most 5 % | 0.1233 % | ss_hot | met on the schematic |
-| nilecho | model_noise_error | at most 5 % | 0.046016 % | ss_hot | met on the schematic |
-| nilecho | model_gain_6db | at most 0.5 dB | 0.00503 dB | ss_hot | met on the schematic |
-| nilecho | model_gain_m12db | at most 0.5 dB | 0.0412 dB | ss_hot | met on the schematic |
-| nilecho | supply_in_band | at most -6 dB | -6.9208 dB | ss_cold | met on the schematic |
-| nilecho | supply_step | at most 7.5 mV/mV | 7.0506 mV/mV | ss_cold | met on the schematic |
-| nilecho | rx_power_corners | at most 0.5 mW | 0.46939 mW | ff_hot | met on the schematic (stretch) |
-| nilecho | standby_corners | at most 2 uA | 0.0044144 uA | ff_hot | met on the schematic (stretch) |
-| nilecho | droop_corners | at most 50 mV | 16.379 mV | ff_cold | met on the schematic (stretch) |
-| nilecho_ota | ota_gain | at least 40 dB | 43.59 dB | ss_cold | met |
+| nilecho | droop_junctions | at most 50 mV | 24.061 mV | ss_hot temp=85 vdd=1.62 | met on the schematic |
+| nilecho | model_bandwidth | at least 10 MHz | 22.54 MHz | ss_hot | met on the schematic |
+| nilecho | model_noise | at most 12 uV | 10.781 uV | ff_hot | met on the schematic |
+| nilecho | model_bandwidth_error | at most 5 % | 0.57063 % | ff_cold | met on the schematic |
+| nilecho | model_noise_error | at most 5 % | 0.05524 % | ff_cold | met on the schematic |
+| nilecho | model_gain_6db | at most 0.5 dB | 0.00601 dB | ss_hot | met on the schematic |
+| nilecho | model_gain_m12db | at most 0.5 dB | 0.0304 dB | ss_hot | met on the schematic |
+| nilecho | supply_in_band | at most -6 dB | -6.8038 dB | ss_cold | met on the schematic |
+| nilecho | supply_step | at most 7.5 mV/mV | 7.0736 mV/mV | ss_cold | met on the schematic |
+| nilecho | rx_power_corners | at most 0.5 mW | 0.42729 mW | ff_hot | met on the schematic (stretch) |
+| nilecho | standby_corners | at most 2 uA | 0.0045471 uA | ff_hot | met on the schematic (stretch) |
+| nilecho | droop_corners | at most 50 mV | 27.012 mV | ss_cold | met on the schematic (stretch) |
+| nilecho_ota | ota_gain | at least 40 dB | 43.169 dB | ss_cold | met |
 | nilecho_fbarray | ratio_24db | at least 23.8, at most 24.4 dB | 24.154 dB | ff_hot | met |
+| nilecho_input | input_blocking | at most 2 uA | 0.73852 uA | ss_cold | met |
+| nilecho_aux | aux_offset | at most 8 mV | 2.0745 mV | ss_cold | met |
+| nilecho_bias | bias_current | at least 16 uA | 18.167 uA | ss_cold | met |
+| nilecho_vref | vref_error | at most 30 mV | 0.90636 mV | ff_hot | met |
+| nilecho_vref | vref_noise | at most 100 uV | 28.089 uV | ff_hot | met |
+| nilecho_vref | vref_settle | at most 2.5 us | 1.617 us | ss_cold | met |
+| nilecho_vref | vref_zout | at most 20 kOhm | 10.596 kOhm | ss_cold | met (stretch) |
 
 <!-- end of results -->
 
@@ -98,8 +111,10 @@ droop_junctions reruns droop with each junction counted once. That item stands i
 `signoff/pending` with its reason. Each row's bench, corners and wording are in
 `signoff/nilecho.limits.toml` and the configurations beside it.
 
-Every bench also ran once at eight crossed corners with `make crossed`, and its generated
-table is in `doc/crossed_corners.md`.
+Every bench also ran once at eight crossed corners with `make crossed` on the six extracted
+cells, and its generated table is in `doc/crossed_corners.md`. Every row held there except
+the -12 dB echo's distortion at fs, 0 C, 1.62 V (2.26 % against 1 %), which stands in
+`signoff/pending` with its cause.
 
 ## Use
 

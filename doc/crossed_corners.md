@@ -12,72 +12,81 @@ Process ss, 0 C, 1.98 V, res and cap high.
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.832 | dB | ss_cold_hv | 23.832 | 23.832 | met on the schematic |
-| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 29.235 | MHz | ss_cold_hv | 29.235 | 29.235 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1935 | dB | ss_cold_hv | 6.1935 | 6.1935 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.612 | dB | ss_cold_hv | -11.612 | -11.612 | met on the schematic |
-| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -6.8838 | dB | ss_cold_hv | -6.8838 | -6.8838 | met on the schematic |
-| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 8.166 | uV | ss_cold_hv | 8.166 | 8.166 | met on the schematic |
-| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 0.9765 | mV | ss_cold_hv | 0.9765 | 0.9765 | met on the schematic |
-| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 1.9458 | mV | ss_cold_hv | 1.9458 | 1.9458 | met on the schematic |
-| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 0.80986 | mV | ss_cold_hv | 0.80986 | 0.80986 | met on the schematic |
-| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 1.0262 | V | ss_cold_hv | 1.0262 | 1.0262 | met on the schematic |
-| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 7.6068 | mV | ss_cold_hv temp=85 vdd=1.62 | 2.6263 | 7.6068 | met on the schematic |
-| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 7.9369 | mV | ss_cold_hv | 7.9369 | 7.9369 | met on the schematic (stretch) |
-| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 8.2828 | mV | ss_cold_hv temp=85 vdd=1.62 | 4.2289 | 8.2828 | met on the schematic |
-| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 22.89 | mV | ss_cold_hv temp=85 vdd=1.62 | 20.22 | 22.89 | met on the schematic |
-| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 299.97 | mV | ss_cold_hv temp=85 vdd=1.62 | 299.97 | 312.59 | met on the schematic |
-| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 7.1372 | mV | ss_cold_hv temp=85 vdd=1.62 | 2.7477 | 7.1372 | met on the schematic |
-| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 6.2865 | mV | ss_cold_hv azload=600f temp=85 vdd=1.62 | 1.7672 | 6.2865 | met on the schematic |
-| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.48 | ns | ss_cold_hv azload=150f temp=85 vdd=1.98 | 2.48 | 7.38 | met on the schematic |
-| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 1.46 | ns | ss_cold_hv azload=600f temp=85 vdd=1.98 | 1.46 | 2.48 | met on the schematic |
-| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 7.2041 | mV/mV | ss_cold_hv | 7.2041 | 7.2041 | met on the schematic |
-| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 9.0005 | mV | ss_cold_hv temp=85 vdd=1.98 | 6.0705 | 9.0005 | met on the schematic |
-| power | Receive power | at most 0.5 | 0.32562 | mW | ss_cold_hv | 0.32562 | 0.32562 | met on the schematic |
-| power | Receive power at every corner, printed only | at most 0.5 | 0.32562 | mW | ss_cold_hv | 0.32562 | 0.32562 | met on the schematic (stretch) |
-| standby | Supply current with en low | at most 2 | 0.00031417 | uA | ss_cold_hv | 0.00031417 | 0.00031417 | met on the schematic (stretch) |
-| standby | Supply current with en low at every corner, printed only | at most 2 | 0.00031417 | uA | ss_cold_hv | 0.00031417 | 0.00031417 | met on the schematic (stretch) |
-| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 70.443 | deg | ss_cold_hv | 70.443 | 70.443 | met on the schematic |
-| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 93.862 | deg | ss_cold_hv | 93.862 | 93.862 | met on the schematic |
-| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 2.5215 | uA | ss_cold_hv | 2.5215 | 2.5215 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.834 | dB | ss_cold_hv | 23.834 | 23.834 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.834 | dB | ss_cold_hv | 23.834 | 23.834 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0047 | dB | ss_cold_hv | 0.0047 | 0.0047 | met on the schematic |
-| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 29.249 | MHz | ss_cold_hv | 29.249 | 29.249 | met on the schematic |
-| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 8.1628 | uV | ss_cold_hv | 8.1628 | 8.1628 | met on the schematic |
-| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.050625 | % | ss_cold_hv | 0.050625 | 0.050625 | met on the schematic |
-| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.039064 | % | ss_cold_hv | 0.039064 | 0.039064 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.00274 | dB | ss_cold_hv | 0.00274 | 0.00274 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0318 | dB | ss_cold_hv | 0.0318 | 0.0318 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.775 | dB | ss_cold_hv | 23.775 | 23.775 | met on the schematic |
+| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 26.275 | MHz | ss_cold_hv | 26.275 | 26.275 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1891 | dB | ss_cold_hv | 6.1891 | 6.1891 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.619 | dB | ss_cold_hv | -11.619 | -11.619 | met on the schematic |
+| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -6.7372 | dB | ss_cold_hv | -6.7372 | -6.7372 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 8.688 | uV | ss_cold_hv | 8.688 | 8.688 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, with out read against vref and 0.5 pF on vref, referred to the transducer's open-circuit voltage | at most 12 | 8.8773 | uV | ss_cold_hv | 8.8773 | 8.8773 | met on the schematic |
+| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 0.71631 | mV | ss_cold_hv | 0.71631 | 0.71631 | met on the schematic |
+| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 1.8243 | mV | ss_cold_hv | 1.8243 | 1.8243 | met on the schematic |
+| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 0.72265 | mV | ss_cold_hv | 0.72265 | 0.72265 | met on the schematic |
+| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 1.033 | V | ss_cold_hv | 1.033 | 1.033 | met on the schematic |
+| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 24.142 | mV | ss_cold_hv temp=85 vdd=1.62 | 22.94 | 24.142 | met on the schematic |
+| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 26.514 | mV | ss_cold_hv | 26.514 | 26.514 | met on the schematic (stretch) |
+| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 8.9187 | mV | ss_cold_hv temp=85 vdd=1.62 | 4.6005 | 8.9187 | met on the schematic |
+| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 40.107 | mV | ss_cold_hv temp=85 vdd=1.62 | 29.187 | 40.107 | met on the schematic |
+| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 294.15 | mV | ss_cold_hv temp=85 vdd=1.98 | 294.15 | 297.26 | met on the schematic |
+| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 7.0002 | mV | ss_cold_hv temp=85 vdd=1.62 | 5.4846 | 7.0002 | met on the schematic |
+| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 23.123 | mV | ss_cold_hv azload=150f temp=85 vdd=1.62 | 20.361 | 23.123 | met on the schematic |
+| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.79 | ns | ss_cold_hv azload=150f temp=85 vdd=1.98 | 2.79 | 8.85 | met on the schematic |
+| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 1.37 | ns | ss_cold_hv azload=600f temp=85 vdd=1.98 | 1.37 | 2.63 | met on the schematic |
+| echo_m12 | Smaller half of a 1 V open-circuit echo reached at the input pin in receive, -12 dB setting | at least 1 | 1.0456 | V | ss_cold_hv | 1.0456 | 1.0456 | met on the schematic |
+| echo_m12 | Second and third harmonics of out against its 5 MHz fundamental for that echo, -12 dB setting | at most 1 | 0.70243 | % | ss_cold_hv | 0.70243 | 0.70243 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 24 dB setting | at most 50 | 35.768 | mV | ss_cold_hv temp=85 vdd=1.62 | 18.417 | 35.768 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 6 dB setting | at most 50 | 2.8764 | mV | ss_cold_hv temp=85 vdd=1.98 | 2.0292 | 2.8764 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, -12 dB setting | at most 50 | 1.1372 | mV | ss_cold_hv temp=85 vdd=1.98 | 0.63433 | 1.1372 | met on the schematic |
+| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 7.1968 | mV/mV | ss_cold_hv | 7.1968 | 7.1968 | met on the schematic |
+| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 24.061 | mV | ss_cold_hv temp=85 vdd=1.62 | 22.997 | 24.061 | met on the schematic |
+| power | Receive power | at most 0.5 | 0.29674 | mW | ss_cold_hv | 0.29674 | 0.29674 | met on the schematic |
+| power | Receive power at every corner, printed only | at most 0.5 | 0.29674 | mW | ss_cold_hv | 0.29674 | 0.29674 | met on the schematic (stretch) |
+| standby | Supply current with en low | at most 2 | 0.00039716 | uA | ss_cold_hv | 0.00039716 | 0.00039716 | met on the schematic (stretch) |
+| standby | Supply current with en low at every corner, printed only | at most 2 | 0.00039716 | uA | ss_cold_hv | 0.00039716 | 0.00039716 | met on the schematic (stretch) |
+| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 71.122 | deg | ss_cold_hv | 71.122 | 71.122 | met on the schematic |
+| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 90.329 | deg | ss_cold_hv | 90.329 | 90.329 | met on the schematic |
+| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 2.652 | uA | ss_cold_hv | 2.652 | 2.652 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.773 | dB | ss_cold_hv | 23.773 | 23.773 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.773 | dB | ss_cold_hv | 23.773 | 23.773 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0126 | dB | ss_cold_hv | 0.0126 | 0.0126 | met on the schematic |
+| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 26.176 | MHz | ss_cold_hv | 26.176 | 26.176 | met on the schematic |
+| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 8.6836 | uV | ss_cold_hv | 8.6836 | 8.6836 | met on the schematic |
+| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.37603 | % | ss_cold_hv | 0.37603 | 0.37603 | met on the schematic |
+| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.055821 | % | ss_cold_hv | 0.055821 | 0.055821 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.00445 | dB | ss_cold_hv | 0.00445 | 0.00445 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0127 | dB | ss_cold_hv | 0.0127 | 0.0127 | met on the schematic |
 
 Figure lines:
 
 ```
-ac ss_cold_hv: gain_db=23.832, f3db=2.9235e+07, f3db_mhz=29.235, gain6_db=6.1935, gainm12_db=-11.612, signal_at=14.063, supply_at=6.3665, supply_out_db=16.078, supply_in_db=-6.8838
-noise ss_cold_hv: vn_uvrms=8.166
-settle_steady ss_cold_hv: error_v=0.0009765, error_mv=0.9765
-settle_ramp ss_cold_hv: error_v=0.0019458, error_mv=1.9458
-settle_burst ss_cold_hv: error_v=0.00080986, error_mv=0.80986, pin_v=1.0262
-droop ss_cold_hv temp=85 vdd=1.62: out_hold=0.81078, droop_v=0.0076068, droop_mv=7.6068
-droop ss_cold_hv temp=85 vdd=1.98: out_hold=0.99093, droop_v=0.0026263, droop_mv=2.6263
-droop ss_cold_hv: out_hold=0.99065, droop_v=0.0079369, droop_mv=7.9369
-droop_echo ss_cold_hv temp=85 vdd=1.62: out_hold=0.81078, droop_v=0.0082828, pin_peak=0.039062, pin_mv=39.062, droop_mv=8.2828, rail_hold=0.81078, rail_droop_v=0.02289, rail_low=-0.0010515, rail_high=1.6234, rail_pin_peak=0.29997, rail_pin_mv=299.97, rail_droop_mv=22.89
-droop_echo ss_cold_hv temp=85 vdd=1.98: out_hold=0.99093, droop_v=0.0042289, pin_peak=0.039019, pin_mv=39.019, droop_mv=4.2289, rail_hold=0.99093, rail_droop_v=0.02022, rail_low=-0.002648, rail_high=1.9845, rail_pin_peak=0.31259, rail_pin_mv=312.59, rail_droop_mv=20.22
-droop_burst ss_cold_hv temp=85 vdd=1.62: out_hold=0.81053, droop_v=0.0071372, inp_at_fall=3.2971e-05, inp_mv=0.032971, droop_mv=7.1372
-droop_burst ss_cold_hv temp=85 vdd=1.98: out_hold=0.991, droop_v=0.0027477, inp_at_fall=-2.5796e-06, inp_mv=-0.0025796, droop_mv=2.7477
-droop_skew ss_cold_hv azload=150f temp=85 vdd=1.62: out_hold=0.81083, droop_v=0.0057794, droop_mv=5.7794, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2004e-05, aux_off=1.2008e-05, hold_delay_ns=2.9, az_fall=1.2002e-05, azb_rise=1.2005e-05, skew_ns=2.48, margin_ns=4.13
-droop_skew ss_cold_hv azload=150f temp=85 vdd=1.98: out_hold=0.99094, droop_v=0.0027868, droop_mv=2.7868, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2006e-05, hold_delay_ns=2.57, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.68, margin_ns=2.48
-droop_skew ss_cold_hv azload=600f temp=85 vdd=1.62: out_hold=0.81078, droop_v=0.0062865, droop_mv=6.2865, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.201e-05, hold_delay_ns=1.62, az_fall=1.2004e-05, azb_rise=1.2002e-05, skew_ns=1.9, margin_ns=7.38
-droop_skew ss_cold_hv azload=600f temp=85 vdd=1.98: out_hold=0.99092, droop_v=0.0017672, droop_mv=1.7672, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2007e-05, hold_delay_ns=1, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=1.46, margin_ns=5.33
-supply_step ss_cold_hv: stepped=1.0628, steady=0.9908, shift_mv_per_mv=7.2041
-junctions ss_cold_hv temp=85 vdd=1.62: droop_mv=6.0705
-junctions ss_cold_hv temp=85 vdd=1.98: droop_mv=9.0005
-power ss_cold_hv: idd_avg=-0.00016445, vdd_avg=1.98, rx_mw=0.32562
-standby ss_cold_hv: idd_avg=-3.1417e-10, idd_ua=0.00031417
-stability ss_cold_hv: main_pm24_deg=87.325, main_pm6_deg=70.443, main_pm12_deg=72.041, aux_pm_deg=93.862, main_pm_deg=70.443
-startup ss_cold_hv: iref_fast=2.5215e-06, iref_slow=2.5215e-06, iref_toggle=2.5215e-06, iref_ua=2.5215
-cycle ss_cold_hv: pin_mv=0.9037, gain_db=23.834
-model ss_cold_hv: gain_err_db=0.0047, gain6_err_db=0.00274, gainm12_err_db=0.0318, gain_db=23.837, circuit_gain_db=23.832, f3db_mhz=29.249, circuit_f3db_mhz=29.235, f3db_err_pct=0.050625, vn_uvrms=8.1628, circuit_vn_uvrms=8.166, vn_err_pct=0.039064
+ac ss_cold_hv: gain_db=23.775, f3db=2.6275e+07, f3db_mhz=26.275, gain6_db=6.1891, gainm12_db=-11.619, signal_at=13.721, supply_at=6.3172, supply_out_db=16.01, supply_in_db=-6.7372
+noise ss_cold_hv: vn_uvrms=8.688, vn_ref_uvrms=8.8773
+settle_steady ss_cold_hv: error_v=0.00071631, error_mv=0.71631
+settle_ramp ss_cold_hv: error_v=0.0018243, error_mv=1.8243
+settle_burst ss_cold_hv: error_v=0.00072265, error_mv=0.72265, pin_v=1.033
+droop ss_cold_hv temp=85 vdd=1.62: out_hold=0.81074, droop_v=0.024142, droop_mv=24.142
+droop ss_cold_hv temp=85 vdd=1.98: out_hold=0.99093, droop_v=0.02294, droop_mv=22.94
+droop ss_cold_hv: out_hold=0.99063, droop_v=0.026514, droop_mv=26.514
+droop_echo ss_cold_hv temp=85 vdd=1.62: out_hold=0.81074, droop_v=0.0089187, pin_peak=0.038599, pin_mv=38.599, droop_mv=8.9187, rail_hold=0.81074, rail_droop_v=0.040107, rail_low=-0.0011887, rail_high=1.623, rail_pin_peak=0.29726, rail_pin_mv=297.26, rail_droop_mv=40.107
+droop_echo ss_cold_hv temp=85 vdd=1.98: out_hold=0.99093, droop_v=0.0046005, pin_peak=0.038336, pin_mv=38.336, droop_mv=4.6005, rail_hold=0.99093, rail_droop_v=0.029187, rail_low=-0.0015561, rail_high=1.9861, rail_pin_peak=0.29415, rail_pin_mv=294.15, rail_droop_mv=29.187
+droop_burst ss_cold_hv temp=85 vdd=1.62: out_hold=0.81049, droop_v=0.0070002, inp_at_fall=4.1618e-05, inp_mv=0.041618, droop_mv=7.0002
+droop_burst ss_cold_hv temp=85 vdd=1.98: out_hold=0.99106, droop_v=0.0054846, inp_at_fall=-1.3847e-05, inp_mv=-0.013847, droop_mv=5.4846
+droop_skew ss_cold_hv azload=150f temp=85 vdd=1.62: out_hold=0.81074, droop_v=0.023123, droop_mv=23.123, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2004e-05, aux_off=1.2009e-05, hold_delay_ns=3.03, az_fall=1.2002e-05, azb_rise=1.2005e-05, skew_ns=2.63, margin_ns=4.73
+droop_skew ss_cold_hv azload=150f temp=85 vdd=1.98: out_hold=0.99095, droop_v=0.020788, droop_mv=20.788, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2006e-05, hold_delay_ns=2.72, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.79, margin_ns=2.79
+droop_skew ss_cold_hv azload=600f temp=85 vdd=1.62: out_hold=0.81071, droop_v=0.022275, droop_mv=22.275, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2011e-05, hold_delay_ns=1.63, az_fall=1.2004e-05, azb_rise=1.2002e-05, skew_ns=1.76, margin_ns=8.85
+droop_skew ss_cold_hv azload=600f temp=85 vdd=1.98: out_hold=0.99093, droop_v=0.020361, droop_mv=20.361, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2008e-05, hold_delay_ns=1.02, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=1.37, margin_ns=6.35
+echo_m12 ss_cold_hv: pin_v=1.0456, pin_high_v=1.0456, pin_low_v=-1.0459, out_mv=274.35, distortion_pct=0.70243
+droop_large ss_cold_hv temp=85 vdd=1.62: hold24=0.81074, droop24_v=0.035768, pin24_v=0.62088, vgn24_low=0.20294, vgp24_high=1.3946, droop24_mv=35.768, hold6=0.8108, droop6_v=0.0020291, pin6_v=1.1441, vgn6_low=0.1884, vgp6_high=1.3215, droop6_mv=2.0292, holdm12=0.81114, droopm12_v=0.00063433, pinm12_v=1.0136, vgnm12_low=0.60827, vgpm12_high=0.98122, droopm12_mv=0.63433
+droop_large ss_cold_hv temp=85 vdd=1.98: hold24=0.99093, droop24_v=0.018417, pin24_v=0.58619, vgn24_low=0.22891, vgp24_high=1.719, droop24_mv=18.417, hold6=0.99094, droop6_v=0.0028764, pin6_v=1.1861, vgn6_low=0.22122, vgp6_high=1.6414, droop6_mv=2.8764, holdm12=0.99094, droopm12_v=0.0011372, pinm12_v=1.0785, vgnm12_low=0.59421, vgpm12_high=1.3308, droopm12_mv=1.1372
+supply_step ss_cold_hv: stepped=1.0616, steady=0.98962, shift_mv_per_mv=7.1968
+junctions ss_cold_hv temp=85 vdd=1.62: droop_mv=24.061
+junctions ss_cold_hv temp=85 vdd=1.98: droop_mv=22.997
+power ss_cold_hv: idd_avg=-0.00014987, vdd_avg=1.98, rx_mw=0.29674
+standby ss_cold_hv: idd_avg=-3.9715e-10, idd_ua=0.00039716
+stability ss_cold_hv: main_pm24_deg=87.938, main_pm6_deg=71.122, main_pm12_deg=72.814, aux_pm_deg=90.329, main_pm_deg=71.122
+startup ss_cold_hv: iref_fast=2.652e-06, iref_slow=2.652e-06, iref_toggle=2.652e-06, iref_ua=2.652
+cycle ss_cold_hv: pin_mv=0.8882, gain_db=23.773
+model ss_cold_hv: gain_err_db=0.0126, gain6_err_db=0.00445, gainm12_err_db=0.0127, gain_db=23.787, circuit_gain_db=23.775, f3db_mhz=26.176, circuit_f3db_mhz=26.274, f3db_err_pct=0.37603, vn_uvrms=8.6836, circuit_vn_uvrms=8.6884, vn_err_pct=0.055821
 ```
 
 ## ss_low_rc
@@ -86,72 +95,81 @@ Process ss, 0 C, 1.62 V, res and cap low.
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.801 | dB | ss_low_rc | 23.801 | 23.801 | met on the schematic |
-| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 30.763 | MHz | ss_low_rc | 30.763 | 30.763 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.2623 | dB | ss_low_rc | 6.2623 | 6.2623 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.444 | dB | ss_low_rc | -11.444 | -11.444 | met on the schematic |
-| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -6.8334 | dB | ss_low_rc | -6.8334 | -6.8334 | met on the schematic |
-| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 8.5398 | uV | ss_low_rc | 8.5398 | 8.5398 | met on the schematic |
-| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 1.4657 | mV | ss_low_rc | 1.4657 | 1.4657 | met on the schematic |
-| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 2.3365 | mV | ss_low_rc | 2.3365 | 2.3365 | met on the schematic |
-| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 4.18 | mV | ss_low_rc | 4.18 | 4.18 | met on the schematic |
-| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 0.94565 | V | ss_low_rc | 0.94565 | 0.94565 | met on the schematic |
-| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 11.222 | mV | ss_low_rc temp=85 vdd=1.62 | 4.4266 | 11.222 | met on the schematic |
-| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 14.691 | mV | ss_low_rc | 14.691 | 14.691 | met on the schematic (stretch) |
-| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 11.998 | mV | ss_low_rc temp=85 vdd=1.62 | 6.3111 | 11.998 | met on the schematic |
-| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 27.894 | mV | ss_low_rc temp=85 vdd=1.62 | 22.226 | 27.894 | met on the schematic |
-| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 309.93 | mV | ss_low_rc temp=85 vdd=1.98 | 309.93 | 321.03 | met on the schematic |
-| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 11.035 | mV | ss_low_rc temp=85 vdd=1.62 | 4.5055 | 11.035 | met on the schematic |
-| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 9.7407 | mV | ss_low_rc azload=600f temp=85 vdd=1.62 | 1.7589 | 9.7407 | met on the schematic |
-| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.55 | ns | ss_low_rc azload=150f temp=85 vdd=1.98 | 2.55 | 7.18 | met on the schematic |
-| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 1.46 | ns | ss_low_rc azload=600f temp=85 vdd=1.98 | 1.46 | 2.48 | met on the schematic |
-| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 7.152 | mV/mV | ss_low_rc | 7.152 | 7.152 | met on the schematic |
-| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 10.321 | mV | ss_low_rc temp=85 vdd=1.98 | 8.9514 | 10.321 | met on the schematic |
-| power | Receive power | at most 0.5 | 0.28292 | mW | ss_low_rc | 0.28292 | 0.28292 | met on the schematic |
-| power | Receive power at every corner, printed only | at most 0.5 | 0.28292 | mW | ss_low_rc | 0.28292 | 0.28292 | met on the schematic (stretch) |
-| standby | Supply current with en low | at most 2 | 0.00021226 | uA | ss_low_rc | 0.00021226 | 0.00021226 | met on the schematic (stretch) |
-| standby | Supply current with en low at every corner, printed only | at most 2 | 0.00021226 | uA | ss_low_rc | 0.00021226 | 0.00021226 | met on the schematic (stretch) |
-| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 56.42 | deg | ss_low_rc | 56.42 | 56.42 | met on the schematic |
-| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 89.023 | deg | ss_low_rc | 89.023 | 89.023 | met on the schematic |
-| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 3.1487 | uA | ss_low_rc | 3.1487 | 3.1487 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.797 | dB | ss_low_rc | 23.797 | 23.797 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.797 | dB | ss_low_rc | 23.797 | 23.797 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0112 | dB | ss_low_rc | 0.0112 | 0.0112 | met on the schematic |
-| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 30.752 | MHz | ss_low_rc | 30.752 | 30.752 | met on the schematic |
-| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 8.5364 | uV | ss_low_rc | 8.5364 | 8.5364 | met on the schematic |
-| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.035432 | % | ss_low_rc | 0.035432 | 0.035432 | met on the schematic |
-| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.039228 | % | ss_low_rc | 0.039228 | 0.039228 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.0015 | dB | ss_low_rc | 0.0015 | 0.0015 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0088 | dB | ss_low_rc | 0.0088 | 0.0088 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.765 | dB | ss_low_rc | 23.765 | 23.765 | met on the schematic |
+| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 29.708 | MHz | ss_low_rc | 29.708 | 29.708 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.2605 | dB | ss_low_rc | 6.2605 | 6.2605 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.448 | dB | ss_low_rc | -11.448 | -11.448 | met on the schematic |
+| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -6.7036 | dB | ss_low_rc | -6.7036 | -6.7036 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 8.8496 | uV | ss_low_rc | 8.8496 | 8.8496 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, with out read against vref and 0.5 pF on vref, referred to the transducer's open-circuit voltage | at most 12 | 9.0842 | uV | ss_low_rc | 9.0842 | 9.0842 | met on the schematic |
+| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 1.3833 | mV | ss_low_rc | 1.3833 | 1.3833 | met on the schematic |
+| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 1.6619 | mV | ss_low_rc | 1.6619 | 1.6619 | met on the schematic |
+| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 4.2307 | mV | ss_low_rc | 4.2307 | 4.2307 | met on the schematic |
+| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 0.95323 | V | ss_low_rc | 0.95323 | 0.95323 | met on the schematic |
+| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 26.049 | mV | ss_low_rc temp=85 vdd=1.62 | 23.831 | 26.049 | met on the schematic |
+| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 30.069 | mV | ss_low_rc | 30.069 | 30.069 | met on the schematic (stretch) |
+| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 11.86 | mV | ss_low_rc temp=85 vdd=1.62 | 6.0809 | 11.86 | met on the schematic |
+| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 41.51 | mV | ss_low_rc temp=85 vdd=1.62 | 27.997 | 41.51 | met on the schematic |
+| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 290.51 | mV | ss_low_rc temp=85 vdd=1.62 | 290.51 | 295.2 | met on the schematic |
+| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 10.204 | mV | ss_low_rc temp=85 vdd=1.62 | 6.8578 | 10.204 | met on the schematic |
+| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 24.908 | mV | ss_low_rc azload=150f temp=85 vdd=1.62 | 20.491 | 24.908 | met on the schematic |
+| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.85 | ns | ss_low_rc azload=150f temp=85 vdd=1.98 | 2.85 | 8.75 | met on the schematic |
+| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 1.36 | ns | ss_low_rc azload=600f temp=85 vdd=1.98 | 1.36 | 2.62 | met on the schematic |
+| echo_m12 | Smaller half of a 1 V open-circuit echo reached at the input pin in receive, -12 dB setting | at least 1 | 1.0593 | V | ss_low_rc | 1.0593 | 1.0593 | met on the schematic |
+| echo_m12 | Second and third harmonics of out against its 5 MHz fundamental for that echo, -12 dB setting | at most 1 | 0.43672 | % | ss_low_rc | 0.43672 | 0.43672 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 24 dB setting | at most 50 | 22.015 | mV | ss_low_rc temp=85 vdd=1.62 | 10.085 | 22.015 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 6 dB setting | at most 50 | 3.8478 | mV | ss_low_rc temp=85 vdd=1.98 | 1.0049 | 3.8478 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, -12 dB setting | at most 50 | 1.617 | mV | ss_low_rc temp=85 vdd=1.98 | 0.89258 | 1.617 | met on the schematic |
+| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 7.1341 | mV/mV | ss_low_rc | 7.1341 | 7.1341 | met on the schematic |
+| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 25.988 | mV | ss_low_rc temp=85 vdd=1.62 | 23.911 | 25.988 | met on the schematic |
+| power | Receive power | at most 0.5 | 0.27755 | mW | ss_low_rc | 0.27755 | 0.27755 | met on the schematic |
+| power | Receive power at every corner, printed only | at most 0.5 | 0.27755 | mW | ss_low_rc | 0.27755 | 0.27755 | met on the schematic (stretch) |
+| standby | Supply current with en low | at most 2 | 0.00027789 | uA | ss_low_rc | 0.00027789 | 0.00027789 | met on the schematic (stretch) |
+| standby | Supply current with en low at every corner, printed only | at most 2 | 0.00027789 | uA | ss_low_rc | 0.00027789 | 0.00027789 | met on the schematic (stretch) |
+| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 57.066 | deg | ss_low_rc | 57.066 | 57.066 | met on the schematic |
+| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 111.82 | deg | ss_low_rc | 111.82 | 111.82 | met on the schematic |
+| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 3.421 | uA | ss_low_rc | 3.421 | 3.421 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.761 | dB | ss_low_rc | 23.761 | 23.761 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.761 | dB | ss_low_rc | 23.761 | 23.761 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0217 | dB | ss_low_rc | 0.0217 | 0.0217 | met on the schematic |
+| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 29.536 | MHz | ss_low_rc | 29.536 | 29.536 | met on the schematic |
+| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 8.8462 | uV | ss_low_rc | 8.8462 | 8.8462 | met on the schematic |
+| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.57931 | % | ss_low_rc | 0.57931 | 0.57931 | met on the schematic |
+| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.047568 | % | ss_low_rc | 0.047568 | 0.047568 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.0023 | dB | ss_low_rc | 0.0023 | 0.0023 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0093 | dB | ss_low_rc | 0.0093 | 0.0093 | met on the schematic |
 
 Figure lines:
 
 ```
-ac ss_low_rc: gain_db=23.801, f3db=3.0763e+07, f3db_mhz=30.763, gain6_db=6.2623, gainm12_db=-11.444, signal_at=14.277, supply_at=6.5009, supply_out_db=16.259, supply_in_db=-6.8334
-noise ss_low_rc: vn_uvrms=8.5398
-settle_steady ss_low_rc: error_v=0.0014657, error_mv=1.4657
-settle_ramp ss_low_rc: error_v=0.0023364, error_mv=2.3365
-settle_burst ss_low_rc: error_v=0.00418, error_mv=4.18, pin_v=0.94565
-droop ss_low_rc temp=85 vdd=1.62: out_hold=0.81087, droop_v=0.011222, droop_mv=11.222
-droop ss_low_rc temp=85 vdd=1.98: out_hold=0.9908, droop_v=0.0044266, droop_mv=4.4266
-droop ss_low_rc: out_hold=0.81074, droop_v=0.014691, droop_mv=14.691
-droop_echo ss_low_rc temp=85 vdd=1.62: out_hold=0.81087, droop_v=0.011998, pin_peak=0.041518, pin_mv=41.518, droop_mv=11.998, rail_hold=0.81087, rail_droop_v=0.027894, rail_low=0.00025718, rail_high=1.646, rail_pin_peak=0.32103, rail_pin_mv=321.03, rail_droop_mv=27.894
-droop_echo ss_low_rc temp=85 vdd=1.98: out_hold=0.9908, droop_v=0.0063111, pin_peak=0.040878, pin_mv=40.878, droop_mv=6.3111, rail_hold=0.9908, rail_droop_v=0.022226, rail_low=0.00054549, rail_high=1.9834, rail_pin_peak=0.30993, rail_pin_mv=309.93, rail_droop_mv=22.226
-droop_burst ss_low_rc temp=85 vdd=1.62: out_hold=0.81039, droop_v=0.011035, inp_at_fall=-1.4656e-07, inp_mv=-0.00014656, droop_mv=11.035
-droop_burst ss_low_rc temp=85 vdd=1.98: out_hold=0.99087, droop_v=0.0045055, inp_at_fall=-2.5111e-06, inp_mv=-0.0025111, droop_mv=4.5055
-droop_skew ss_low_rc azload=150f temp=85 vdd=1.62: out_hold=0.8109, droop_v=0.0086921, droop_mv=8.6921, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2004e-05, aux_off=1.2008e-05, hold_delay_ns=2.8, az_fall=1.2002e-05, azb_rise=1.2005e-05, skew_ns=2.48, margin_ns=4.22
-droop_skew ss_low_rc azload=150f temp=85 vdd=1.98: out_hold=0.99077, droop_v=0.0017589, droop_mv=1.7589, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2006e-05, hold_delay_ns=2.51, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.68, margin_ns=2.55
-droop_skew ss_low_rc azload=600f temp=85 vdd=1.62: out_hold=0.81091, droop_v=0.0097407, droop_mv=9.7407, tx_fall=1.2001e-05, n_open=1.2003e-05, p_open=1.2002e-05, aux_off=1.201e-05, hold_delay_ns=1.71, az_fall=1.2004e-05, azb_rise=1.2002e-05, skew_ns=1.9, margin_ns=7.18
-droop_skew ss_low_rc azload=600f temp=85 vdd=1.98: out_hold=0.99083, droop_v=0.0020706, droop_mv=2.0706, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2007e-05, hold_delay_ns=1.05, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=1.46, margin_ns=5.41
-supply_step ss_low_rc: stepped=0.87238, steady=0.80086, shift_mv_per_mv=7.152
-junctions ss_low_rc temp=85 vdd=1.62: droop_mv=8.9514
-junctions ss_low_rc temp=85 vdd=1.98: droop_mv=10.321
-power ss_low_rc: idd_avg=-0.00017464, vdd_avg=1.62, rx_mw=0.28292
-standby ss_low_rc: idd_avg=-2.1226e-10, idd_ua=0.00021226
-stability ss_low_rc: main_pm24_deg=88.088, main_pm6_deg=56.985, main_pm12_deg=56.42, aux_pm_deg=89.023, main_pm_deg=56.42
-startup ss_low_rc: iref_fast=3.1487e-06, iref_slow=3.1487e-06, iref_toggle=3.1487e-06, iref_ua=3.1487
-cycle ss_low_rc: pin_mv=0.9206, gain_db=23.797
-model ss_low_rc: gain_err_db=0.0112, gain6_err_db=0.0015, gainm12_err_db=0.0088, gain_db=23.812, circuit_gain_db=23.801, f3db_mhz=30.752, circuit_f3db_mhz=30.763, f3db_err_pct=0.035432, vn_uvrms=8.5364, circuit_vn_uvrms=8.5398, vn_err_pct=0.039228
+ac ss_low_rc: gain_db=23.765, f3db=2.9708e+07, f3db_mhz=29.708, gain6_db=6.2605, gainm12_db=-11.448, signal_at=14.029, supply_at=6.4842, supply_out_db=16.237, supply_in_db=-6.7036
+noise ss_low_rc: vn_uvrms=8.8496, vn_ref_uvrms=9.0842
+settle_steady ss_low_rc: error_v=0.0013833, error_mv=1.3833
+settle_ramp ss_low_rc: error_v=0.0016619, error_mv=1.6619
+settle_burst ss_low_rc: error_v=0.0042307, error_mv=4.2307, pin_v=0.95323
+droop ss_low_rc temp=85 vdd=1.62: out_hold=0.81088, droop_v=0.026049, droop_mv=26.049
+droop ss_low_rc temp=85 vdd=1.98: out_hold=0.99081, droop_v=0.023831, droop_mv=23.831
+droop ss_low_rc: out_hold=0.81087, droop_v=0.030069, droop_mv=30.069
+droop_echo ss_low_rc temp=85 vdd=1.62: out_hold=0.81088, droop_v=0.01186, pin_peak=0.040038, pin_mv=40.038, droop_mv=11.86, rail_hold=0.81088, rail_droop_v=0.041509, rail_low=-0.0012763, rail_high=1.6229, rail_pin_peak=0.29051, rail_pin_mv=290.51, rail_droop_mv=41.51
+droop_echo ss_low_rc temp=85 vdd=1.98: out_hold=0.99081, droop_v=0.0060809, pin_peak=0.041218, pin_mv=41.218, droop_mv=6.0809, rail_hold=0.99081, rail_droop_v=0.027997, rail_low=0.00025998, rail_high=1.9828, rail_pin_peak=0.2952, rail_pin_mv=295.2, rail_droop_mv=27.997
+droop_burst ss_low_rc temp=85 vdd=1.62: out_hold=0.81027, droop_v=0.010204, inp_at_fall=3.4583e-06, inp_mv=0.0034583, droop_mv=10.204
+droop_burst ss_low_rc temp=85 vdd=1.98: out_hold=0.99078, droop_v=0.0068578, inp_at_fall=-5.5031e-07, inp_mv=-0.0005503, droop_mv=6.8578
+droop_skew ss_low_rc azload=150f temp=85 vdd=1.62: out_hold=0.81095, droop_v=0.024908, droop_mv=24.908, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2004e-05, aux_off=1.2009e-05, hold_delay_ns=2.92, az_fall=1.2002e-05, azb_rise=1.2005e-05, skew_ns=2.62, margin_ns=4.84
+droop_skew ss_low_rc azload=150f temp=85 vdd=1.98: out_hold=0.99084, droop_v=0.021472, droop_mv=21.472, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2006e-05, hold_delay_ns=2.65, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.79, margin_ns=2.85
+droop_skew ss_low_rc azload=600f temp=85 vdd=1.62: out_hold=0.81085, droop_v=0.024109, droop_mv=24.109, tx_fall=1.2001e-05, n_open=1.2003e-05, p_open=1.2002e-05, aux_off=1.2011e-05, hold_delay_ns=1.72, az_fall=1.2004e-05, azb_rise=1.2002e-05, skew_ns=1.76, margin_ns=8.75
+droop_skew ss_low_rc azload=600f temp=85 vdd=1.98: out_hold=0.9908, droop_v=0.020491, droop_mv=20.491, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2008e-05, hold_delay_ns=1.05, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=1.36, margin_ns=6.3
+echo_m12 ss_low_rc: pin_v=1.0593, pin_high_v=1.0597, pin_low_v=-1.0593, out_mv=283.03, distortion_pct=0.43672
+droop_large ss_low_rc temp=85 vdd=1.62: hold24=0.81088, droop24_v=0.022015, pin24_v=0.60812, vgn24_low=0.24381, vgp24_high=1.3428, droop24_mv=22.015, hold6=0.81086, droop6_v=0.0010049, pin6_v=1.1973, vgn6_low=0.18401, vgp6_high=1.2833, droop6_mv=1.0049, holdm12=0.81102, droopm12_v=0.00089258, pinm12_v=1.0309, vgnm12_low=0.634, vgpm12_high=0.94784, droopm12_mv=0.89258
+droop_large ss_low_rc temp=85 vdd=1.98: hold24=0.99081, droop24_v=0.010085, pin24_v=0.59056, vgn24_low=0.25649, vgp24_high=1.6792, droop24_mv=10.085, hold6=0.9908, droop6_v=0.0038478, pin6_v=1.1675, vgn6_low=0.25859, vgp6_high=1.5849, droop6_mv=3.8478, holdm12=0.99078, droopm12_v=0.001617, pinm12_v=1.0516, vgnm12_low=0.62764, vgpm12_high=1.2904, droopm12_mv=1.617
+supply_step ss_low_rc: stepped=0.87323, steady=0.80189, shift_mv_per_mv=7.1341
+junctions ss_low_rc temp=85 vdd=1.62: droop_mv=25.988
+junctions ss_low_rc temp=85 vdd=1.98: droop_mv=23.911
+power ss_low_rc: idd_avg=-0.00017133, vdd_avg=1.62, rx_mw=0.27755
+standby ss_low_rc: idd_avg=-2.7789e-10, idd_ua=0.00027789
+stability ss_low_rc: main_pm24_deg=88.847, main_pm6_deg=57.228, main_pm12_deg=57.066, aux_pm_deg=111.82, main_pm_deg=57.066
+startup ss_low_rc: iref_fast=3.421e-06, iref_slow=3.421e-06, iref_toggle=3.421e-06, iref_ua=3.421
+cycle ss_low_rc: pin_mv=0.9089, gain_db=23.761
+model ss_low_rc: gain_err_db=0.0217, gain6_err_db=0.0023, gainm12_err_db=0.0093, gain_db=23.787, circuit_gain_db=23.765, f3db_mhz=29.536, circuit_f3db_mhz=29.708, f3db_err_pct=0.57931, vn_uvrms=8.8462, circuit_vn_uvrms=8.8504, vn_err_pct=0.047568
 ```
 
 ## ff_hot_lv
@@ -160,72 +178,81 @@ Process ff, 85 C, 1.62 V, res and cap low.
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.628 | dB | ff_hot_lv | 23.628 | 23.628 | met on the schematic |
-| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 30.412 | MHz | ff_hot_lv | 30.412 | 30.412 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1853 | dB | ff_hot_lv | 6.1853 | 6.1853 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.511 | dB | ff_hot_lv | -11.511 | -11.511 | met on the schematic |
-| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -7.4274 | dB | ff_hot_lv | -7.4274 | -7.4274 | met on the schematic |
-| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 10.31 | uV | ff_hot_lv | 10.31 | 10.31 | met on the schematic |
-| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 2.5261 | mV | ff_hot_lv | 2.5261 | 2.5261 | met on the schematic |
-| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 2.9643 | mV | ff_hot_lv | 2.9643 | 2.9643 | met on the schematic |
-| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 2.6877 | mV | ff_hot_lv | 2.6877 | 2.6877 | met on the schematic |
-| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 0.9698 | V | ff_hot_lv | 0.9698 | 0.9698 | met on the schematic |
-| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 10.062 | mV | ff_hot_lv temp=85 vdd=1.98 | 4.3848 | 10.062 | met on the schematic |
-| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 4.3848 | mV | ff_hot_lv | 4.3848 | 4.3848 | met on the schematic (stretch) |
-| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 10.928 | mV | ff_hot_lv temp=85 vdd=1.98 | 6.6927 | 10.928 | met on the schematic |
-| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 23.385 | mV | ff_hot_lv temp=85 vdd=1.62 | 16.814 | 23.385 | met on the schematic |
-| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 318.38 | mV | ff_hot_lv temp=85 vdd=1.62 | 318.38 | 334.52 | met on the schematic |
-| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 9.9999 | mV | ff_hot_lv temp=85 vdd=1.98 | 4.6058 | 9.9999 | met on the schematic |
-| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 16.083 | mV | ff_hot_lv azload=150f temp=85 vdd=1.98 | 2.7375 | 16.083 | met on the schematic |
-| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 1.78 | ns | ff_hot_lv azload=150f temp=85 vdd=1.98 | 1.78 | 5.24 | met on the schematic |
-| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 0.87 | ns | ff_hot_lv azload=600f temp=85 vdd=1.98 | 0.87 | 1.99 | met on the schematic |
-| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.6076 | mV/mV | ff_hot_lv | 6.6076 | 6.6076 | met on the schematic |
-| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 19.009 | mV | ff_hot_lv temp=85 vdd=1.98 | 9.4514 | 19.009 | met on the schematic |
-| power | Receive power | at most 0.5 | 0.35518 | mW | ff_hot_lv | 0.35518 | 0.35518 | met on the schematic |
-| power | Receive power at every corner, printed only | at most 0.5 | 0.35518 | mW | ff_hot_lv | 0.35518 | 0.35518 | met on the schematic (stretch) |
-| standby | Supply current with en low | at most 2 | 0.0031483 | uA | ff_hot_lv | 0.0031483 | 0.0031483 | met on the schematic (stretch) |
-| standby | Supply current with en low at every corner, printed only | at most 2 | 0.0031483 | uA | ff_hot_lv | 0.0031483 | 0.0031483 | met on the schematic (stretch) |
-| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 68.325 | deg | ff_hot_lv | 68.325 | 68.325 | met on the schematic |
-| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 104.31 | deg | ff_hot_lv | 104.31 | 104.31 | met on the schematic |
-| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 3.8384 | uA | ff_hot_lv | 3.8384 | 3.8384 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.631 | dB | ff_hot_lv | 23.631 | 23.631 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.631 | dB | ff_hot_lv | 23.631 | 23.631 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0108 | dB | ff_hot_lv | 0.0108 | 0.0108 | met on the schematic |
-| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 30.454 | MHz | ff_hot_lv | 30.454 | 30.454 | met on the schematic |
-| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 10.306 | uV | ff_hot_lv | 10.306 | 10.306 | met on the schematic |
-| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.13942 | % | ff_hot_lv | 0.13942 | 0.13942 | met on the schematic |
-| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.037829 | % | ff_hot_lv | 0.037829 | 0.037829 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.00148 | dB | ff_hot_lv | 0.00148 | 0.00148 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.577 | dB | ff_hot_lv | 23.577 | 23.577 | met on the schematic |
+| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 27.411 | MHz | ff_hot_lv | 27.411 | 27.411 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1818 | dB | ff_hot_lv | 6.1818 | 6.1818 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.513 | dB | ff_hot_lv | -11.513 | -11.513 | met on the schematic |
+| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -7.2682 | dB | ff_hot_lv | -7.2682 | -7.2682 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 10.805 | uV | ff_hot_lv | 10.805 | 10.805 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, with out read against vref and 0.5 pF on vref, referred to the transducer's open-circuit voltage | at most 12 | 11.055 | uV | ff_hot_lv | 11.055 | 11.055 | met on the schematic |
+| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 2.4753 | mV | ff_hot_lv | 2.4753 | 2.4753 | met on the schematic |
+| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 2.8309 | mV | ff_hot_lv | 2.8309 | 2.8309 | met on the schematic |
+| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 2.8734 | mV | ff_hot_lv | 2.8734 | 2.8734 | met on the schematic |
+| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 0.9765 | V | ff_hot_lv | 0.9765 | 0.9765 | met on the schematic |
+| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 19.98 | mV | ff_hot_lv temp=85 vdd=1.62 | 17.521 | 19.98 | met on the schematic |
+| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 19.98 | mV | ff_hot_lv | 19.98 | 19.98 | met on the schematic (stretch) |
+| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 10.711 | mV | ff_hot_lv temp=85 vdd=1.98 | 6.2318 | 10.711 | met on the schematic |
+| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 31.284 | mV | ff_hot_lv temp=85 vdd=1.62 | 18.431 | 31.284 | met on the schematic |
+| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 294.28 | mV | ff_hot_lv temp=85 vdd=1.62 | 294.28 | 295.56 | met on the schematic |
+| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 9.8218 | mV | ff_hot_lv temp=85 vdd=1.98 | 5.3975 | 9.8218 | met on the schematic |
+| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 18.491 | mV | ff_hot_lv azload=150f temp=85 vdd=1.62 | 14.235 | 18.491 | met on the schematic |
+| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 1.92 | ns | ff_hot_lv azload=150f temp=85 vdd=1.98 | 1.92 | 6.29 | met on the schematic |
+| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 0.76 | ns | ff_hot_lv azload=600f temp=85 vdd=1.98 | 0.76 | 2.12 | met on the schematic |
+| echo_m12 | Smaller half of a 1 V open-circuit echo reached at the input pin in receive, -12 dB setting | at least 1 | 1.0568 | V | ff_hot_lv | 1.0568 | 1.0568 | met on the schematic |
+| echo_m12 | Second and third harmonics of out against its 5 MHz fundamental for that echo, -12 dB setting | at most 1 | 0.27842 | % | ff_hot_lv | 0.27842 | 0.27842 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 24 dB setting | at most 50 | 18.669 | mV | ff_hot_lv temp=85 vdd=1.98 | 7.0975 | 18.669 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 6 dB setting | at most 50 | 6.6722 | mV | ff_hot_lv temp=85 vdd=1.98 | 4.5446 | 6.6722 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, -12 dB setting | at most 50 | 1.794 | mV | ff_hot_lv temp=85 vdd=1.98 | 0.94395 | 1.794 | met on the schematic |
+| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.623 | mV/mV | ff_hot_lv | 6.623 | 6.623 | met on the schematic |
+| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 20.101 | mV | ff_hot_lv temp=85 vdd=1.98 | 19.953 | 20.101 | met on the schematic |
+| power | Receive power | at most 0.5 | 0.32292 | mW | ff_hot_lv | 0.32292 | 0.32292 | met on the schematic |
+| power | Receive power at every corner, printed only | at most 0.5 | 0.32292 | mW | ff_hot_lv | 0.32292 | 0.32292 | met on the schematic (stretch) |
+| standby | Supply current with en low | at most 2 | 0.0032572 | uA | ff_hot_lv | 0.0032572 | 0.0032572 | met on the schematic (stretch) |
+| standby | Supply current with en low at every corner, printed only | at most 2 | 0.0032572 | uA | ff_hot_lv | 0.0032572 | 0.0032572 | met on the schematic (stretch) |
+| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 69.847 | deg | ff_hot_lv | 69.847 | 69.847 | met on the schematic |
+| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 97.182 | deg | ff_hot_lv | 97.182 | 97.182 | met on the schematic |
+| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 3.9027 | uA | ff_hot_lv | 3.9027 | 3.9027 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.581 | dB | ff_hot_lv | 23.581 | 23.581 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.581 | dB | ff_hot_lv | 23.581 | 23.581 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0225 | dB | ff_hot_lv | 0.0225 | 0.0225 | met on the schematic |
+| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 27.252 | MHz | ff_hot_lv | 27.252 | 27.252 | met on the schematic |
+| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 10.802 | uV | ff_hot_lv | 10.802 | 10.802 | met on the schematic |
+| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.57715 | % | ff_hot_lv | 0.57715 | 0.57715 | met on the schematic |
+| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.041643 | % | ff_hot_lv | 0.041643 | 0.041643 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.00407 | dB | ff_hot_lv | 0.00407 | 0.00407 | met on the schematic |
 | model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0011 | dB | ff_hot_lv | 0.0011 | 0.0011 | met on the schematic |
 
 Figure lines:
 
 ```
-ac ff_hot_lv: gain_db=23.628, f3db=3.0412e+07, f3db_mhz=30.412, gain6_db=6.1853, gainm12_db=-11.511, signal_at=14.026, supply_at=5.9645, supply_out_db=15.511, supply_in_db=-7.4274
-noise ff_hot_lv: vn_uvrms=10.31
-settle_steady ff_hot_lv: error_v=0.0025261, error_mv=2.5261
-settle_ramp ff_hot_lv: error_v=0.0029643, error_mv=2.9643
-settle_burst ff_hot_lv: error_v=0.0026877, error_mv=2.6877, pin_v=0.9698
-droop ff_hot_lv temp=85 vdd=1.62: out_hold=0.81166, droop_v=0.0043848, droop_mv=4.3848
-droop ff_hot_lv temp=85 vdd=1.98: out_hold=0.99144, droop_v=0.010063, droop_mv=10.062
-droop ff_hot_lv: out_hold=0.81166, droop_v=0.0043848, droop_mv=4.3848
-droop_echo ff_hot_lv temp=85 vdd=1.62: out_hold=0.81166, droop_v=0.0066927, pin_peak=0.041255, pin_mv=41.255, droop_mv=6.6927, rail_hold=0.81166, rail_droop_v=0.023385, rail_low=0.00049271, rail_high=1.6386, rail_pin_peak=0.31838, rail_pin_mv=318.38, rail_droop_mv=23.385
-droop_echo ff_hot_lv temp=85 vdd=1.98: out_hold=0.99144, droop_v=0.010928, pin_peak=0.040434, pin_mv=40.434, droop_mv=10.928, rail_hold=0.99144, rail_droop_v=0.016814, rail_low=0.00066551, rail_high=1.981, rail_pin_peak=0.33452, rail_pin_mv=334.52, rail_droop_mv=16.814
-droop_burst ff_hot_lv temp=85 vdd=1.62: out_hold=0.81185, droop_v=0.0046058, inp_at_fall=-1.069e-07, inp_mv=-0.0001069, droop_mv=4.6058
-droop_burst ff_hot_lv temp=85 vdd=1.98: out_hold=0.99143, droop_v=0.0099999, inp_at_fall=1.5644e-08, inp_mv=1.5644e-05, droop_mv=9.9999
-droop_skew ff_hot_lv azload=150f temp=85 vdd=1.62: out_hold=0.81167, droop_v=0.0033228, droop_mv=3.3228, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2006e-05, hold_delay_ns=2.55, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.99, margin_ns=2.78
-droop_skew ff_hot_lv azload=150f temp=85 vdd=1.98: out_hold=0.99139, droop_v=0.016083, droop_mv=16.083, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2005e-05, hold_delay_ns=2.53, az_fall=1.2001e-05, azb_rise=1.2003e-05, skew_ns=1.65, margin_ns=1.78
-droop_skew ff_hot_lv azload=600f temp=85 vdd=1.62: out_hold=0.81168, droop_v=0.0027375, droop_mv=2.7375, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2002e-05, aux_off=1.2007e-05, hold_delay_ns=0.87, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=1.19, margin_ns=5.24
-droop_skew ff_hot_lv azload=600f temp=85 vdd=1.98: out_hold=0.99145, droop_v=0.01166, droop_mv=11.66, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2002e-05, aux_off=1.2005e-05, hold_delay_ns=0.87, az_fall=1.2002e-05, azb_rise=1.2001e-05, skew_ns=0.87, margin_ns=3.82
-supply_step ff_hot_lv: stepped=0.87645, steady=0.81038, shift_mv_per_mv=6.6076
-junctions ff_hot_lv temp=85 vdd=1.62: droop_mv=9.4514
-junctions ff_hot_lv temp=85 vdd=1.98: droop_mv=19.009
-power ff_hot_lv: idd_avg=-0.00021925, vdd_avg=1.62, rx_mw=0.35518
-standby ff_hot_lv: idd_avg=-3.1483e-09, idd_ua=0.0031483
-stability ff_hot_lv: main_pm24_deg=89.019, main_pm6_deg=68.325, main_pm12_deg=71.192, aux_pm_deg=104.31, main_pm_deg=68.325
-startup ff_hot_lv: iref_fast=3.8384e-06, iref_slow=3.8384e-06, iref_toggle=3.8384e-06, iref_ua=3.8384
-cycle ff_hot_lv: pin_mv=0.9227, gain_db=23.631
-model ff_hot_lv: gain_err_db=0.0108, gain6_err_db=0.00148, gainm12_err_db=0.0011, gain_db=23.639, circuit_gain_db=23.628, f3db_mhz=30.454, circuit_f3db_mhz=30.412, f3db_err_pct=0.13942, vn_uvrms=10.306, circuit_vn_uvrms=10.31, vn_err_pct=0.037829
+ac ff_hot_lv: gain_db=23.577, f3db=2.7411e+07, f3db_mhz=27.411, gain6_db=6.1818, gainm12_db=-11.513, signal_at=13.744, supply_at=5.9525, supply_out_db=15.494, supply_in_db=-7.2682
+noise ff_hot_lv: vn_uvrms=10.805, vn_ref_uvrms=11.055
+settle_steady ff_hot_lv: error_v=0.0024753, error_mv=2.4753
+settle_ramp ff_hot_lv: error_v=0.0028309, error_mv=2.8309
+settle_burst ff_hot_lv: error_v=0.0028734, error_mv=2.8734, pin_v=0.9765
+droop ff_hot_lv temp=85 vdd=1.62: out_hold=0.81164, droop_v=0.01998, droop_mv=19.98
+droop ff_hot_lv temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.017521, droop_mv=17.521
+droop ff_hot_lv: out_hold=0.81164, droop_v=0.01998, droop_mv=19.98
+droop_echo ff_hot_lv temp=85 vdd=1.62: out_hold=0.81164, droop_v=0.0062318, pin_peak=0.040252, pin_mv=40.252, droop_mv=6.2318, rail_hold=0.81164, rail_droop_v=0.031284, rail_low=0.00017592, rail_high=1.6213, rail_pin_peak=0.29428, rail_pin_mv=294.28, rail_droop_mv=31.284
+droop_echo ff_hot_lv temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.010711, pin_peak=0.039053, pin_mv=39.053, droop_mv=10.711, rail_hold=0.99146, rail_droop_v=0.018431, rail_low=0.00019799, rail_high=1.9817, rail_pin_peak=0.29556, rail_pin_mv=295.56, rail_droop_mv=18.431
+droop_burst ff_hot_lv temp=85 vdd=1.62: out_hold=0.8118, droop_v=0.0053975, inp_at_fall=-2.9401e-06, inp_mv=-0.0029401, droop_mv=5.3975
+droop_burst ff_hot_lv temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.0098218, inp_at_fall=-2.3654e-06, inp_mv=-0.0023654, droop_mv=9.8218
+droop_skew ff_hot_lv azload=150f temp=85 vdd=1.62: out_hold=0.81165, droop_v=0.018491, droop_mv=18.491, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2007e-05, hold_delay_ns=2.71, az_fall=1.2002e-05, azb_rise=1.2004e-05, skew_ns=2.12, margin_ns=3.12
+droop_skew ff_hot_lv azload=150f temp=85 vdd=1.98: out_hold=0.99141, droop_v=0.014235, droop_mv=14.235, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2005e-05, hold_delay_ns=2.69, az_fall=1.2001e-05, azb_rise=1.2003e-05, skew_ns=1.77, margin_ns=1.92
+droop_skew ff_hot_lv azload=600f temp=85 vdd=1.62: out_hold=0.81172, droop_v=0.017591, droop_mv=17.591, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2002e-05, aux_off=1.2008e-05, hold_delay_ns=0.99, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=1.06, margin_ns=6.29
+droop_skew ff_hot_lv azload=600f temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.015244, droop_mv=15.244, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2002e-05, aux_off=1.2006e-05, hold_delay_ns=1.01, az_fall=1.2002e-05, azb_rise=1.2002e-05, skew_ns=0.76, margin_ns=4.22
+echo_m12 ff_hot_lv: pin_v=1.0568, pin_high_v=1.0597, pin_low_v=-1.0568, out_mv=281.23, distortion_pct=0.27842
+droop_large ff_hot_lv temp=85 vdd=1.62: hold24=0.81164, droop24_v=0.0070975, pin24_v=0.5687, vgn24_low=0.2425, vgp24_high=1.4505, droop24_mv=7.0975, hold6=0.81167, droop6_v=0.0045446, pin6_v=1.1412, vgn6_low=0.18771, vgp6_high=1.4128, droop6_mv=4.5446, holdm12=0.81174, droopm12_v=0.00094395, pinm12_v=1.0673, vgnm12_low=0.5861, vgpm12_high=1.0725, droopm12_mv=0.94395
+droop_large ff_hot_lv temp=85 vdd=1.98: hold24=0.99146, droop24_v=0.018669, pin24_v=0.56094, vgn24_low=0.25397, vgp24_high=1.7971, droop24_mv=18.669, hold6=0.99143, droop6_v=0.0066722, pin6_v=1.2165, vgn6_low=0.1912, vgp6_high=1.7404, droop6_mv=6.6722, holdm12=0.99146, droopm12_v=0.001794, pinm12_v=1.0397, vgnm12_low=0.5885, vgpm12_high=1.4342, droopm12_mv=1.794
+supply_step ff_hot_lv: stepped=0.87737, steady=0.81114, shift_mv_per_mv=6.623
+junctions ff_hot_lv temp=85 vdd=1.62: droop_mv=19.953
+junctions ff_hot_lv temp=85 vdd=1.98: droop_mv=20.101
+power ff_hot_lv: idd_avg=-0.00019933, vdd_avg=1.62, rx_mw=0.32292
+standby ff_hot_lv: idd_avg=-3.2572e-09, idd_ua=0.0032572
+stability ff_hot_lv: main_pm24_deg=89.522, main_pm6_deg=69.847, main_pm12_deg=73.103, aux_pm_deg=97.182, main_pm_deg=69.847
+startup ff_hot_lv: iref_fast=3.9027e-06, iref_slow=3.9027e-06, iref_toggle=3.9027e-06, iref_ua=3.9027
+cycle ff_hot_lv: pin_mv=0.9102, gain_db=23.581
+model ff_hot_lv: gain_err_db=0.0225, gain6_err_db=0.00407, gainm12_err_db=0.0011, gain_db=23.599, circuit_gain_db=23.577, f3db_mhz=27.252, circuit_f3db_mhz=27.41, f3db_err_pct=0.57715, vn_uvrms=10.802, circuit_vn_uvrms=10.806, vn_err_pct=0.041643
 ```
 
 ## ff_high_rc
@@ -234,72 +261,81 @@ Process ff, 85 C, 1.98 V, res and cap high.
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.612 | dB | ff_high_rc | 23.612 | 23.612 | met on the schematic |
-| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 24.821 | MHz | ff_high_rc | 24.821 | 24.821 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1313 | dB | ff_high_rc | 6.1313 | 6.1313 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.616 | dB | ff_high_rc | -11.616 | -11.616 | met on the schematic |
-| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -7.4824 | dB | ff_high_rc | -7.4824 | -7.4824 | met on the schematic |
-| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 10.175 | uV | ff_high_rc | 10.175 | 10.175 | met on the schematic |
-| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 2.3518 | mV | ff_high_rc | 2.3518 | 2.3518 | met on the schematic |
-| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 2.3925 | mV | ff_high_rc | 2.3925 | 2.3925 | met on the schematic |
-| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 2.3519 | mV | ff_high_rc | 2.3519 | 2.3519 | met on the schematic |
-| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 1.0252 | V | ff_high_rc | 1.0252 | 1.0252 | met on the schematic |
-| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 7.9204 | mV | ff_high_rc temp=85 vdd=1.98 | 2.8426 | 7.9204 | met on the schematic |
-| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 7.9204 | mV | ff_high_rc | 7.9204 | 7.9204 | met on the schematic (stretch) |
-| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 8.4984 | mV | ff_high_rc temp=85 vdd=1.98 | 4.3842 | 8.4984 | met on the schematic |
-| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 21.605 | mV | ff_high_rc temp=85 vdd=1.62 | 18.463 | 21.605 | met on the schematic |
-| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 293.38 | mV | ff_high_rc temp=85 vdd=1.62 | 293.38 | 325.57 | met on the schematic |
-| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 7.7442 | mV | ff_high_rc temp=85 vdd=1.98 | 4.276 | 7.7442 | met on the schematic |
-| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 13.881 | mV | ff_high_rc azload=150f temp=85 vdd=1.98 | 1.7324 | 13.881 | met on the schematic |
-| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 1.72 | ns | ff_high_rc azload=150f temp=85 vdd=1.98 | 1.72 | 5.21 | met on the schematic |
-| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 0.87 | ns | ff_high_rc azload=600f temp=85 vdd=1.98 | 0.87 | 1.99 | met on the schematic |
-| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.5489 | mV/mV | ff_high_rc | 6.5489 | 6.5489 | met on the schematic |
-| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 15.413 | mV | ff_high_rc temp=85 vdd=1.98 | 8.1105 | 15.413 | met on the schematic |
-| power | Receive power | at most 0.5 | 0.34672 | mW | ff_high_rc | 0.34672 | 0.34672 | met on the schematic |
-| power | Receive power at every corner, printed only | at most 0.5 | 0.34672 | mW | ff_high_rc | 0.34672 | 0.34672 | met on the schematic (stretch) |
-| standby | Supply current with en low | at most 2 | 0.0044144 | uA | ff_high_rc | 0.0044144 | 0.0044144 | met on the schematic (stretch) |
-| standby | Supply current with en low at every corner, printed only | at most 2 | 0.0044144 | uA | ff_high_rc | 0.0044144 | 0.0044144 | met on the schematic (stretch) |
-| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 75.25 | deg | ff_high_rc | 75.25 | 75.25 | met on the schematic |
-| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 115.28 | deg | ff_high_rc | 115.28 | 115.28 | met on the schematic |
-| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 2.8725 | uA | ff_high_rc | 2.8725 | 2.8725 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.614 | dB | ff_high_rc | 23.614 | 23.614 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.614 | dB | ff_high_rc | 23.614 | 23.614 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0074 | dB | ff_high_rc | 0.0074 | 0.0074 | met on the schematic |
-| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 24.826 | MHz | ff_high_rc | 24.826 | 24.826 | met on the schematic |
-| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 10.171 | uV | ff_high_rc | 10.171 | 10.171 | met on the schematic |
-| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.022562 | % | ff_high_rc | 0.022562 | 0.022562 | met on the schematic |
-| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.043243 | % | ff_high_rc | 0.043243 | 0.043243 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 5e-05 | dB | ff_high_rc | 5e-05 | 5e-05 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0009 | dB | ff_high_rc | 0.0009 | 0.0009 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.539 | dB | ff_high_rc | 23.539 | 23.539 | met on the schematic |
+| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 22.103 | MHz | ff_high_rc | 22.103 | 22.103 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1257 | dB | ff_high_rc | 6.1257 | 6.1257 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.61 | dB | ff_high_rc | -11.61 | -11.61 | met on the schematic |
+| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -7.3303 | dB | ff_high_rc | -7.3303 | -7.3303 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 10.792 | uV | ff_high_rc | 10.792 | 10.792 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, with out read against vref and 0.5 pF on vref, referred to the transducer's open-circuit voltage | at most 12 | 10.993 | uV | ff_high_rc | 10.993 | 10.993 | met on the schematic |
+| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 2.2854 | mV | ff_high_rc | 2.2854 | 2.2854 | met on the schematic |
+| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 2.3431 | mV | ff_high_rc | 2.3431 | 2.3431 | met on the schematic |
+| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 2.2863 | mV | ff_high_rc | 2.2863 | 2.2863 | met on the schematic |
+| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 1.0213 | V | ff_high_rc | 1.0213 | 1.0213 | met on the schematic |
+| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 19.324 | mV | ff_high_rc temp=85 vdd=1.62 | 17.859 | 19.324 | met on the schematic |
+| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 17.859 | mV | ff_high_rc | 17.859 | 17.859 | met on the schematic (stretch) |
+| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 9.0938 | mV | ff_high_rc temp=85 vdd=1.98 | 5.0701 | 9.0938 | met on the schematic |
+| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 30.743 | mV | ff_high_rc temp=85 vdd=1.62 | 19.588 | 30.743 | met on the schematic |
+| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 287.54 | mV | ff_high_rc temp=85 vdd=1.62 | 287.54 | 294.09 | met on the schematic |
+| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 8.1796 | mV | ff_high_rc temp=85 vdd=1.98 | 5.2152 | 8.1796 | met on the schematic |
+| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 18.027 | mV | ff_high_rc azload=150f temp=85 vdd=1.62 | 15.323 | 18.027 | met on the schematic |
+| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 1.85 | ns | ff_high_rc azload=150f temp=85 vdd=1.98 | 1.85 | 6.26 | met on the schematic |
+| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 0.76 | ns | ff_high_rc azload=600f temp=85 vdd=1.98 | 0.76 | 2.12 | met on the schematic |
+| echo_m12 | Smaller half of a 1 V open-circuit echo reached at the input pin in receive, -12 dB setting | at least 1 | 1.0415 | V | ff_high_rc | 1.0415 | 1.0415 | met on the schematic |
+| echo_m12 | Second and third harmonics of out against its 5 MHz fundamental for that echo, -12 dB setting | at most 1 | 0.66613 | % | ff_high_rc | 0.66613 | 0.66613 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 24 dB setting | at most 50 | 20.919 | mV | ff_high_rc temp=85 vdd=1.98 | 13.559 | 20.919 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 6 dB setting | at most 50 | 5.0121 | mV | ff_high_rc temp=85 vdd=1.98 | 4.4305 | 5.0121 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, -12 dB setting | at most 50 | 1.4656 | mV | ff_high_rc temp=85 vdd=1.98 | 1.0838 | 1.4656 | met on the schematic |
+| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.6068 | mV/mV | ff_high_rc | 6.6068 | 6.6068 | met on the schematic |
+| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 19.14 | mV | ff_high_rc temp=85 vdd=1.62 | 18.033 | 19.14 | met on the schematic |
+| power | Receive power | at most 0.5 | 0.3138 | mW | ff_high_rc | 0.3138 | 0.3138 | met on the schematic |
+| power | Receive power at every corner, printed only | at most 0.5 | 0.3138 | mW | ff_high_rc | 0.3138 | 0.3138 | met on the schematic (stretch) |
+| standby | Supply current with en low | at most 2 | 0.0045471 | uA | ff_high_rc | 0.0045471 | 0.0045471 | met on the schematic (stretch) |
+| standby | Supply current with en low at every corner, printed only | at most 2 | 0.0045471 | uA | ff_high_rc | 0.0045471 | 0.0045471 | met on the schematic (stretch) |
+| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 76.267 | deg | ff_high_rc | 76.267 | 76.267 | met on the schematic |
+| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 112.76 | deg | ff_high_rc | 112.76 | 112.76 | met on the schematic |
+| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 2.9174 | uA | ff_high_rc | 2.9174 | 2.9174 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.539 | dB | ff_high_rc | 23.539 | 23.539 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.539 | dB | ff_high_rc | 23.539 | 23.539 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0163 | dB | ff_high_rc | 0.0163 | 0.0163 | met on the schematic |
+| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 21.999 | MHz | ff_high_rc | 21.999 | 21.999 | met on the schematic |
+| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 10.787 | uV | ff_high_rc | 10.787 | 10.787 | met on the schematic |
+| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.46783 | % | ff_high_rc | 0.46783 | 0.46783 | met on the schematic |
+| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.051888 | % | ff_high_rc | 0.051888 | 0.051888 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.0022 | dB | ff_high_rc | 0.0022 | 0.0022 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0014 | dB | ff_high_rc | 0.0014 | 0.0014 | met on the schematic |
 
 Figure lines:
 
 ```
-ac ff_high_rc: gain_db=23.612, f3db=2.4821e+07, f3db_mhz=24.821, gain6_db=6.1313, gainm12_db=-11.616, signal_at=13.677, supply_at=5.7791, supply_out_db=15.237, supply_in_db=-7.4824
-noise ff_high_rc: vn_uvrms=10.175
-settle_steady ff_high_rc: error_v=0.0023518, error_mv=2.3518
-settle_ramp ff_high_rc: error_v=0.0023925, error_mv=2.3925
-settle_burst ff_high_rc: error_v=0.0023519, error_mv=2.3519, pin_v=1.0252
-droop ff_high_rc temp=85 vdd=1.62: out_hold=0.81182, droop_v=0.0028426, droop_mv=2.8426
-droop ff_high_rc temp=85 vdd=1.98: out_hold=0.99156, droop_v=0.0079204, droop_mv=7.9204
-droop ff_high_rc: out_hold=0.99156, droop_v=0.0079204, droop_mv=7.9204
-droop_echo ff_high_rc temp=85 vdd=1.62: out_hold=0.81182, droop_v=0.0043842, pin_peak=0.039777, pin_mv=39.777, droop_mv=4.3842, rail_hold=0.81182, rail_droop_v=0.021605, rail_low=-5.4069e-05, rail_high=1.6228, rail_pin_peak=0.29339, rail_pin_mv=293.38, rail_droop_mv=21.605
-droop_echo ff_high_rc temp=85 vdd=1.98: out_hold=0.99156, droop_v=0.0084984, pin_peak=0.039804, pin_mv=39.804, droop_mv=8.4984, rail_hold=0.99156, rail_droop_v=0.018463, rail_low=-0.0013861, rail_high=1.9831, rail_pin_peak=0.32557, rail_pin_mv=325.57, rail_droop_mv=18.463
-droop_burst ff_high_rc temp=85 vdd=1.62: out_hold=0.81247, droop_v=0.004276, inp_at_fall=-6.0641e-06, inp_mv=-0.0060641, droop_mv=4.276
-droop_burst ff_high_rc temp=85 vdd=1.98: out_hold=0.99155, droop_v=0.0077442, inp_at_fall=-8.1131e-06, inp_mv=-0.0081131, droop_mv=7.7442
-droop_skew ff_high_rc azload=150f temp=85 vdd=1.62: out_hold=0.81179, droop_v=0.0037187, droop_mv=3.7187, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2006e-05, hold_delay_ns=2.64, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.99, margin_ns=2.7
-droop_skew ff_high_rc azload=150f temp=85 vdd=1.98: out_hold=0.99152, droop_v=0.013881, droop_mv=13.881, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2005e-05, hold_delay_ns=2.59, az_fall=1.2001e-05, azb_rise=1.2003e-05, skew_ns=1.65, margin_ns=1.72
-droop_skew ff_high_rc azload=600f temp=85 vdd=1.62: out_hold=0.81178, droop_v=0.0017324, droop_mv=1.7324, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2002e-05, aux_off=1.2007e-05, hold_delay_ns=0.9, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=1.18, margin_ns=5.21
-droop_skew ff_high_rc azload=600f temp=85 vdd=1.98: out_hold=0.99155, droop_v=0.0097948, droop_mv=9.7948, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2002e-05, aux_off=1.2005e-05, hold_delay_ns=0.89, az_fall=1.2002e-05, azb_rise=1.2001e-05, skew_ns=0.87, margin_ns=3.82
-supply_step ff_high_rc: stepped=1.0618, steady=0.99634, shift_mv_per_mv=6.5489
-junctions ff_high_rc temp=85 vdd=1.62: droop_mv=8.1105
-junctions ff_high_rc temp=85 vdd=1.98: droop_mv=15.413
-power ff_high_rc: idd_avg=-0.00017511, vdd_avg=1.98, rx_mw=0.34672
-standby ff_high_rc: idd_avg=-4.4144e-09, idd_ua=0.0044144
-stability ff_high_rc: main_pm24_deg=88.385, main_pm6_deg=75.25, main_pm12_deg=77.024, aux_pm_deg=115.28, main_pm_deg=75.25
-startup ff_high_rc: iref_fast=2.8725e-06, iref_slow=2.8725e-06, iref_toggle=2.8725e-06, iref_ua=2.8725
-cycle ff_high_rc: pin_mv=0.9015, gain_db=23.614
-model ff_high_rc: gain_err_db=0.0074, gain6_err_db=5e-05, gainm12_err_db=0.0009, gain_db=23.62, circuit_gain_db=23.612, f3db_mhz=24.826, circuit_f3db_mhz=24.82, f3db_err_pct=0.022562, vn_uvrms=10.171, circuit_vn_uvrms=10.175, vn_err_pct=0.043243
+ac ff_high_rc: gain_db=23.539, f3db=2.2103e+07, f3db_mhz=22.103, gain6_db=6.1257, gainm12_db=-11.61, signal_at=13.327, supply_at=5.7306, supply_out_db=15.164, supply_in_db=-7.3303
+noise ff_high_rc: vn_uvrms=10.792, vn_ref_uvrms=10.993
+settle_steady ff_high_rc: error_v=0.0022854, error_mv=2.2854
+settle_ramp ff_high_rc: error_v=0.0023431, error_mv=2.3431
+settle_burst ff_high_rc: error_v=0.0022863, error_mv=2.2863, pin_v=1.0213
+droop ff_high_rc temp=85 vdd=1.62: out_hold=0.81174, droop_v=0.019324, droop_mv=19.324
+droop ff_high_rc temp=85 vdd=1.98: out_hold=0.99159, droop_v=0.017859, droop_mv=17.859
+droop ff_high_rc: out_hold=0.99159, droop_v=0.017859, droop_mv=17.859
+droop_echo ff_high_rc temp=85 vdd=1.62: out_hold=0.81174, droop_v=0.0050701, pin_peak=0.039603, pin_mv=39.603, droop_mv=5.0701, rail_hold=0.81174, rail_droop_v=0.030743, rail_low=-0.0027202, rail_high=1.6244, rail_pin_peak=0.28754, rail_pin_mv=287.54, rail_droop_mv=30.743
+droop_echo ff_high_rc temp=85 vdd=1.98: out_hold=0.99159, droop_v=0.0090938, pin_peak=0.037991, pin_mv=37.991, droop_mv=9.0938, rail_hold=0.99159, rail_droop_v=0.019588, rail_low=-0.00093742, rail_high=1.988, rail_pin_peak=0.29409, rail_pin_mv=294.09, rail_droop_mv=19.588
+droop_burst ff_high_rc temp=85 vdd=1.62: out_hold=0.8132, droop_v=0.0052152, inp_at_fall=-1.4083e-05, inp_mv=-0.014083, droop_mv=5.2152
+droop_burst ff_high_rc temp=85 vdd=1.98: out_hold=0.99158, droop_v=0.0081796, inp_at_fall=-1.8757e-05, inp_mv=-0.018756, droop_mv=8.1796
+droop_skew ff_high_rc azload=150f temp=85 vdd=1.62: out_hold=0.81178, droop_v=0.018027, droop_mv=18.027, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2004e-05, aux_off=1.2007e-05, hold_delay_ns=2.8, az_fall=1.2002e-05, azb_rise=1.2004e-05, skew_ns=2.12, margin_ns=3.03
+droop_skew ff_high_rc azload=150f temp=85 vdd=1.98: out_hold=0.99154, droop_v=0.015323, droop_mv=15.323, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2005e-05, hold_delay_ns=2.76, az_fall=1.2001e-05, azb_rise=1.2003e-05, skew_ns=1.77, margin_ns=1.85
+droop_skew ff_high_rc azload=600f temp=85 vdd=1.62: out_hold=0.81177, droop_v=0.016741, droop_mv=16.741, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2002e-05, aux_off=1.2008e-05, hold_delay_ns=1.03, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=1.06, margin_ns=6.26
+droop_skew ff_high_rc azload=600f temp=85 vdd=1.98: out_hold=0.99158, droop_v=0.015729, droop_mv=15.729, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2002e-05, aux_off=1.2006e-05, hold_delay_ns=1.03, az_fall=1.2002e-05, azb_rise=1.2002e-05, skew_ns=0.76, margin_ns=4.2
+echo_m12 ff_high_rc: pin_v=1.0415, pin_high_v=1.0477, pin_low_v=-1.0415, out_mv=274.6, distortion_pct=0.66613
+droop_large ff_high_rc temp=85 vdd=1.62: hold24=0.81174, droop24_v=0.013559, pin24_v=0.57236, vgn24_low=0.19995, vgp24_high=1.4952, droop24_mv=13.559, hold6=0.81173, droop6_v=0.0044305, pin6_v=1.1438, vgn6_low=0.15448, vgp6_high=1.461, droop6_mv=4.4305, holdm12=0.81172, droopm12_v=0.0010839, pinm12_v=1.0226, vgnm12_low=0.55212, vgpm12_high=1.1099, droopm12_mv=1.0838
+droop_large ff_high_rc temp=85 vdd=1.98: hold24=0.99159, droop24_v=0.020919, pin24_v=0.558, vgn24_low=0.21086, vgp24_high=1.8359, droop24_mv=20.919, hold6=0.99156, droop6_v=0.0050121, pin6_v=1.1886, vgn6_low=0.18105, vgp6_high=1.7738, droop6_mv=5.0121, holdm12=0.99156, droopm12_v=0.0014656, pinm12_v=1.0595, vgnm12_low=0.55558, vgpm12_high=1.4718, droopm12_mv=1.4656
+supply_step ff_high_rc: stepped=1.0631, steady=0.99707, shift_mv_per_mv=6.6068
+junctions ff_high_rc temp=85 vdd=1.62: droop_mv=19.14
+junctions ff_high_rc temp=85 vdd=1.98: droop_mv=18.033
+power ff_high_rc: idd_avg=-0.00015848, vdd_avg=1.98, rx_mw=0.3138
+standby ff_high_rc: idd_avg=-4.5471e-09, idd_ua=0.0045471
+stability ff_high_rc: main_pm24_deg=88.871, main_pm6_deg=76.267, main_pm12_deg=78.045, aux_pm_deg=112.76, main_pm_deg=76.267
+startup ff_high_rc: iref_fast=2.9174e-06, iref_slow=2.9174e-06, iref_toggle=2.9174e-06, iref_ua=2.9174
+cycle ff_high_rc: pin_mv=0.8867, gain_db=23.539
+model ff_high_rc: gain_err_db=0.0163, gain6_err_db=0.0022, gainm12_err_db=0.0014, gain_db=23.555, circuit_gain_db=23.539, f3db_mhz=21.999, circuit_f3db_mhz=22.102, f3db_err_pct=0.46783, vn_uvrms=10.787, circuit_vn_uvrms=10.793, vn_err_pct=0.051888
 ```
 
 ## sf_cold
@@ -308,72 +344,81 @@ Process sf, 0 C, 1.62 V, res and cap typical.
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.716 | dB | sf_cold | 23.716 | 23.716 | met on the schematic |
-| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 28.486 | MHz | sf_cold | 28.486 | 28.486 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1714 | dB | sf_cold | 6.1714 | 6.1714 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.571 | dB | sf_cold | -11.571 | -11.571 | met on the schematic |
-| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -7.0902 | dB | sf_cold | -7.0902 | -7.0902 | met on the schematic |
-| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 8.6247 | uV | sf_cold | 8.6247 | 8.6247 | met on the schematic |
-| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 1.4524 | mV | sf_cold | 1.4524 | 1.4524 | met on the schematic |
-| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 1.4409 | mV | sf_cold | 1.4409 | 1.4409 | met on the schematic |
-| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 1.4297 | mV | sf_cold | 1.4297 | 1.4297 | met on the schematic |
-| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 0.98454 | V | sf_cold | 0.98454 | 0.98454 | met on the schematic |
-| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 8.5567 | mV | sf_cold temp=85 vdd=1.62 | 3.8871 | 8.5567 | met on the schematic |
-| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 14.101 | mV | sf_cold | 14.101 | 14.101 | met on the schematic (stretch) |
-| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 10.767 | mV | sf_cold temp=85 vdd=1.62 | 5.6497 | 10.767 | met on the schematic |
-| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 33.007 | mV | sf_cold temp=85 vdd=1.62 | 30.514 | 33.007 | met on the schematic |
-| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 313.69 | mV | sf_cold temp=85 vdd=1.98 | 313.69 | 314.49 | met on the schematic |
-| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 8.8377 | mV | sf_cold temp=85 vdd=1.62 | 3.7693 | 8.8377 | met on the schematic |
-| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 8.3215 | mV | sf_cold azload=600f temp=85 vdd=1.62 | 1.2739 | 8.3215 | met on the schematic |
-| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.06 | ns | sf_cold azload=150f temp=85 vdd=1.98 | 2.06 | 5.58 | met on the schematic |
-| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 0.94 | ns | sf_cold azload=600f temp=85 vdd=1.98 | 0.94 | 2.59 | met on the schematic |
-| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.912 | mV/mV | sf_cold | 6.912 | 6.912 | met on the schematic |
-| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 8.1548 | mV | sf_cold temp=85 vdd=1.62 | 8.0091 | 8.1548 | met on the schematic |
-| power | Receive power | at most 0.5 | 0.25117 | mW | sf_cold | 0.25117 | 0.25117 | met on the schematic |
-| power | Receive power at every corner, printed only | at most 0.5 | 0.25117 | mW | sf_cold | 0.25117 | 0.25117 | met on the schematic (stretch) |
-| standby | Supply current with en low | at most 2 | 0.0002279 | uA | sf_cold | 0.0002279 | 0.0002279 | met on the schematic (stretch) |
-| standby | Supply current with en low at every corner, printed only | at most 2 | 0.0002279 | uA | sf_cold | 0.0002279 | 0.0002279 | met on the schematic (stretch) |
-| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 67.389 | deg | sf_cold | 67.389 | 67.389 | met on the schematic |
-| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 120.94 | deg | sf_cold | 120.94 | 120.94 | met on the schematic |
-| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 2.5555 | uA | sf_cold | 2.5555 | 2.5555 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.713 | dB | sf_cold | 23.713 | 23.713 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.713 | dB | sf_cold | 23.713 | 23.713 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0077 | dB | sf_cold | 0.0077 | 0.0077 | met on the schematic |
-| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 28.513 | MHz | sf_cold | 28.513 | 28.513 | met on the schematic |
-| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 8.6211 | uV | sf_cold | 8.6211 | 8.6211 | met on the schematic |
-| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.093378 | % | sf_cold | 0.093378 | 0.093378 | met on the schematic |
-| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.041856 | % | sf_cold | 0.041856 | 0.041856 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.00149 | dB | sf_cold | 0.00149 | 0.00149 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0012 | dB | sf_cold | 0.0012 | 0.0012 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.66 | dB | sf_cold | 23.66 | 23.66 | met on the schematic |
+| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 25.347 | MHz | sf_cold | 25.347 | 25.347 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1687 | dB | sf_cold | 6.1687 | 6.1687 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.572 | dB | sf_cold | -11.572 | -11.572 | met on the schematic |
+| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -6.9186 | dB | sf_cold | -6.9186 | -6.9186 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 9.1386 | uV | sf_cold | 9.1386 | 9.1386 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, with out read against vref and 0.5 pF on vref, referred to the transducer's open-circuit voltage | at most 12 | 9.3406 | uV | sf_cold | 9.3406 | 9.3406 | met on the schematic |
+| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 1.4447 | mV | sf_cold | 1.4447 | 1.4447 | met on the schematic |
+| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 1.4623 | mV | sf_cold | 1.4623 | 1.4623 | met on the schematic |
+| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 1.434 | mV | sf_cold | 1.434 | 1.434 | met on the schematic |
+| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 0.98593 | V | sf_cold | 0.98593 | 0.98593 | met on the schematic |
+| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 23.743 | mV | sf_cold temp=85 vdd=1.62 | 22.206 | 23.743 | met on the schematic |
+| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 28.187 | mV | sf_cold | 28.187 | 28.187 | met on the schematic (stretch) |
+| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 10.512 | mV | sf_cold temp=85 vdd=1.62 | 5.7161 | 10.512 | met on the schematic |
+| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 39.481 | mV | sf_cold temp=85 vdd=1.62 | 29.754 | 39.481 | met on the schematic |
+| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 286.39 | mV | sf_cold temp=85 vdd=1.98 | 286.39 | 290.04 | met on the schematic |
+| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 9.3586 | mV | sf_cold temp=85 vdd=1.62 | 7.1542 | 9.3586 | met on the schematic |
+| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 22.577 | mV | sf_cold azload=150f temp=85 vdd=1.62 | 18.943 | 22.577 | met on the schematic |
+| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.3 | ns | sf_cold azload=150f temp=85 vdd=1.98 | 2.3 | 7.05 | met on the schematic |
+| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 0.82 | ns | sf_cold azload=600f temp=85 vdd=1.98 | 0.82 | 2.74 | met on the schematic |
+| echo_m12 | Smaller half of a 1 V open-circuit echo reached at the input pin in receive, -12 dB setting | at least 1 | 1.0526 | V | sf_cold | 1.0526 | 1.0526 | met on the schematic |
+| echo_m12 | Second and third harmonics of out against its 5 MHz fundamental for that echo, -12 dB setting | at most 1 | 0.52795 | % | sf_cold | 0.52795 | 0.52795 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 24 dB setting | at most 50 | 21.7 | mV | sf_cold temp=85 vdd=1.62 | 9.9527 | 21.7 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 6 dB setting | at most 50 | 2.434 | mV | sf_cold temp=85 vdd=1.98 | 1.5512 | 2.434 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, -12 dB setting | at most 50 | 1.4584 | mV | sf_cold temp=85 vdd=1.98 | 0.81317 | 1.4584 | met on the schematic |
+| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.9421 | mV/mV | sf_cold | 6.9421 | 6.9421 | met on the schematic |
+| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 23.608 | mV | sf_cold temp=85 vdd=1.62 | 22.224 | 23.608 | met on the schematic |
+| power | Receive power | at most 0.5 | 0.22756 | mW | sf_cold | 0.22756 | 0.22756 | met on the schematic |
+| power | Receive power at every corner, printed only | at most 0.5 | 0.22756 | mW | sf_cold | 0.22756 | 0.22756 | met on the schematic (stretch) |
+| standby | Supply current with en low | at most 2 | 0.00029392 | uA | sf_cold | 0.00029392 | 0.00029392 | met on the schematic (stretch) |
+| standby | Supply current with en low at every corner, printed only | at most 2 | 0.00029392 | uA | sf_cold | 0.00029392 | 0.00029392 | met on the schematic (stretch) |
+| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 68.794 | deg | sf_cold | 68.794 | 68.794 | met on the schematic |
+| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 118.74 | deg | sf_cold | 118.74 | 118.74 | met on the schematic |
+| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 2.7509 | uA | sf_cold | 2.7509 | 2.7509 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.654 | dB | sf_cold | 23.654 | 23.654 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.654 | dB | sf_cold | 23.654 | 23.654 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0176 | dB | sf_cold | 0.0176 | 0.0176 | met on the schematic |
+| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 25.225 | MHz | sf_cold | 25.225 | 25.225 | met on the schematic |
+| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 9.1343 | uV | sf_cold | 9.1343 | 9.1343 | met on the schematic |
+| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.48093 | % | sf_cold | 0.48093 | 0.48093 | met on the schematic |
+| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.05274 | % | sf_cold | 0.05274 | 0.05274 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.00381 | dB | sf_cold | 0.00381 | 0.00381 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0011 | dB | sf_cold | 0.0011 | 0.0011 | met on the schematic |
 
 Figure lines:
 
 ```
-ac sf_cold: gain_db=23.716, f3db=2.8487e+07, f3db_mhz=28.486, gain6_db=6.1714, gainm12_db=-11.571, signal_at=14.014, supply_at=6.195, supply_out_db=15.841, supply_in_db=-7.0902
-noise sf_cold: vn_uvrms=8.6247
-settle_steady sf_cold: error_v=0.0014524, error_mv=1.4524
-settle_ramp sf_cold: error_v=0.0014409, error_mv=1.4409
-settle_burst sf_cold: error_v=0.0014297, error_mv=1.4297, pin_v=0.98454
-droop sf_cold temp=85 vdd=1.62: out_hold=0.81102, droop_v=0.0085568, droop_mv=8.5567
-droop sf_cold temp=85 vdd=1.98: out_hold=0.99083, droop_v=0.0038871, droop_mv=3.8871
-droop sf_cold: out_hold=0.81074, droop_v=0.014101, droop_mv=14.101
-droop_echo sf_cold temp=85 vdd=1.62: out_hold=0.81102, droop_v=0.010767, pin_peak=0.040802, pin_mv=40.802, droop_mv=10.767, rail_hold=0.81102, rail_droop_v=0.033007, rail_low=-0.0010916, rail_high=1.623, rail_pin_peak=0.31449, rail_pin_mv=314.49, rail_droop_mv=33.007
-droop_echo sf_cold temp=85 vdd=1.98: out_hold=0.99083, droop_v=0.0056497, pin_peak=0.040762, pin_mv=40.762, droop_mv=5.6497, rail_hold=0.99083, rail_droop_v=0.030514, rail_low=-0.0011383, rail_high=1.9824, rail_pin_peak=0.31369, rail_pin_mv=313.69, rail_droop_mv=30.514
-droop_burst sf_cold temp=85 vdd=1.62: out_hold=0.81087, droop_v=0.0088377, inp_at_fall=-2.0119e-06, inp_mv=-0.0020119, droop_mv=8.8377
-droop_burst sf_cold temp=85 vdd=1.98: out_hold=0.99073, droop_v=0.0037693, inp_at_fall=-3.673e-06, inp_mv=-0.003673, droop_mv=3.7693
-droop_skew sf_cold azload=150f temp=85 vdd=1.62: out_hold=0.811, droop_v=0.0076003, droop_mv=7.6003, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2007e-05, hold_delay_ns=2.6, az_fall=1.2002e-05, azb_rise=1.2004e-05, skew_ns=2.59, margin_ns=3.51
-droop_skew sf_cold azload=150f temp=85 vdd=1.98: out_hold=0.99083, droop_v=0.0050211, droop_mv=5.0211, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2005e-05, hold_delay_ns=2.41, az_fall=1.2001e-05, azb_rise=1.2003e-05, skew_ns=1.8, margin_ns=2.06
-droop_skew sf_cold azload=600f temp=85 vdd=1.62: out_hold=0.81094, droop_v=0.0083214, droop_mv=8.3215, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2008e-05, hold_delay_ns=1.28, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=1.12, margin_ns=5.58
-droop_skew sf_cold azload=600f temp=85 vdd=1.98: out_hold=0.99085, droop_v=0.0012739, droop_mv=1.2739, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2006e-05, hold_delay_ns=0.83, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=0.94, margin_ns=4.26
-supply_step sf_cold: stepped=0.86934, steady=0.80022, shift_mv_per_mv=6.912
-junctions sf_cold temp=85 vdd=1.62: droop_mv=8.1548
-junctions sf_cold temp=85 vdd=1.98: droop_mv=8.0091
-power sf_cold: idd_avg=-0.00015504, vdd_avg=1.62, rx_mw=0.25117
-standby sf_cold: idd_avg=-2.279e-10, idd_ua=0.0002279
-stability sf_cold: main_pm24_deg=88.166, main_pm6_deg=67.389, main_pm12_deg=70.945, aux_pm_deg=120.94, main_pm_deg=67.389
-startup sf_cold: iref_fast=2.5555e-06, iref_slow=2.5555e-06, iref_toggle=2.5555e-06, iref_ua=2.5555
-cycle sf_cold: pin_mv=0.9124, gain_db=23.713
-model sf_cold: gain_err_db=0.0077, gain6_err_db=0.00149, gainm12_err_db=0.0012, gain_db=23.723, circuit_gain_db=23.716, f3db_mhz=28.513, circuit_f3db_mhz=28.486, f3db_err_pct=0.093378, vn_uvrms=8.6211, circuit_vn_uvrms=8.6247, vn_err_pct=0.041856
+ac sf_cold: gain_db=23.66, f3db=2.5347e+07, f3db_mhz=25.347, gain6_db=6.1687, gainm12_db=-11.572, signal_at=13.684, supply_at=6.1701, supply_out_db=15.806, supply_in_db=-6.9186
+noise sf_cold: vn_uvrms=9.1386, vn_ref_uvrms=9.3406
+settle_steady sf_cold: error_v=0.0014447, error_mv=1.4447
+settle_ramp sf_cold: error_v=0.0014623, error_mv=1.4623
+settle_burst sf_cold: error_v=0.001434, error_mv=1.434, pin_v=0.98593
+droop sf_cold temp=85 vdd=1.62: out_hold=0.81103, droop_v=0.023743, droop_mv=23.743
+droop sf_cold temp=85 vdd=1.98: out_hold=0.99089, droop_v=0.022206, droop_mv=22.206
+droop sf_cold: out_hold=0.81078, droop_v=0.028187, droop_mv=28.187
+droop_echo sf_cold temp=85 vdd=1.62: out_hold=0.81104, droop_v=0.010512, pin_peak=0.040914, pin_mv=40.914, droop_mv=10.512, rail_hold=0.81104, rail_droop_v=0.039481, rail_low=-0.0011506, rail_high=1.6224, rail_pin_peak=0.29004, rail_pin_mv=290.04, rail_droop_mv=39.481
+droop_echo sf_cold temp=85 vdd=1.98: out_hold=0.99089, droop_v=0.0057161, pin_peak=0.039805, pin_mv=39.805, droop_mv=5.7161, rail_hold=0.99089, rail_droop_v=0.029754, rail_low=-0.00085489, rail_high=1.9824, rail_pin_peak=0.28639, rail_pin_mv=286.39, rail_droop_mv=29.754
+droop_burst sf_cold temp=85 vdd=1.62: out_hold=0.81075, droop_v=0.0093586, inp_at_fall=-8.4255e-06, inp_mv=-0.0084255, droop_mv=9.3586
+droop_burst sf_cold temp=85 vdd=1.98: out_hold=0.99088, droop_v=0.0071542, inp_at_fall=-6.8607e-06, inp_mv=-0.0068607, droop_mv=7.1542
+droop_skew sf_cold azload=150f temp=85 vdd=1.62: out_hold=0.81108, droop_v=0.022577, droop_mv=22.577, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2004e-05, aux_off=1.2008e-05, hold_delay_ns=2.75, az_fall=1.2002e-05, azb_rise=1.2004e-05, skew_ns=2.74, margin_ns=3.99
+droop_skew sf_cold azload=150f temp=85 vdd=1.98: out_hold=0.99085, droop_v=0.018943, droop_mv=18.943, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2006e-05, hold_delay_ns=2.57, az_fall=1.2001e-05, azb_rise=1.2003e-05, skew_ns=1.93, margin_ns=2.3
+droop_skew sf_cold azload=600f temp=85 vdd=1.62: out_hold=0.81108, droop_v=0.021865, droop_mv=21.865, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2009e-05, hold_delay_ns=1.26, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=0.95, margin_ns=7.05
+droop_skew sf_cold azload=600f temp=85 vdd=1.98: out_hold=0.99088, droop_v=0.019192, droop_mv=19.192, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2007e-05, hold_delay_ns=0.96, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=0.82, margin_ns=4.97
+echo_m12 sf_cold: pin_v=1.0526, pin_high_v=1.0551, pin_low_v=-1.0526, out_mv=277.66, distortion_pct=0.52795
+droop_large sf_cold temp=85 vdd=1.62: hold24=0.81104, droop24_v=0.0217, pin24_v=0.5633, vgn24_low=0.20843, vgp24_high=1.3138, droop24_mv=21.7, hold6=0.81109, droop6_v=0.0015512, pin6_v=1.15, vgn6_low=0.14521, vgp6_high=1.2811, droop6_mv=1.5512, holdm12=0.8111, droopm12_v=0.00081317, pinm12_v=1.0548, vgnm12_low=0.56555, vgpm12_high=0.9646, droopm12_mv=0.81317
+droop_large sf_cold temp=85 vdd=1.98: hold24=0.99089, droop24_v=0.0099527, pin24_v=0.54468, vgn24_low=0.21808, vgp24_high=1.6541, droop24_mv=9.9527, hold6=0.99088, droop6_v=0.002434, pin6_v=1.1491, vgn6_low=0.20515, vgp6_high=1.5918, droop6_mv=2.434, holdm12=0.99089, droopm12_v=0.0014584, pinm12_v=1.0232, vgnm12_low=0.55855, vgpm12_high=1.2997, droopm12_mv=1.4584
+supply_step sf_cold: stepped=0.87075, steady=0.80133, shift_mv_per_mv=6.9421
+junctions sf_cold temp=85 vdd=1.62: droop_mv=23.608
+junctions sf_cold temp=85 vdd=1.98: droop_mv=22.224
+power sf_cold: idd_avg=-0.00014047, vdd_avg=1.62, rx_mw=0.22756
+standby sf_cold: idd_avg=-2.9392e-10, idd_ua=0.00029392
+stability sf_cold: main_pm24_deg=88.771, main_pm6_deg=68.794, main_pm12_deg=72.045, aux_pm_deg=118.74, main_pm_deg=68.794
+startup sf_cold: iref_fast=2.7509e-06, iref_slow=2.7509e-06, iref_toggle=2.7509e-06, iref_ua=2.7509
+cycle sf_cold: pin_mv=0.8972, gain_db=23.654
+model sf_cold: gain_err_db=0.0176, gain6_err_db=0.00381, gainm12_err_db=0.0011, gain_db=23.678, circuit_gain_db=23.66, f3db_mhz=25.225, circuit_f3db_mhz=25.347, f3db_err_pct=0.48093, vn_uvrms=9.1343, circuit_vn_uvrms=9.1391, vn_err_pct=0.05274
 ```
 
 ## sf_hot
@@ -382,72 +427,81 @@ Process sf, 85 C, 1.98 V, res and cap typical.
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.75 | dB | sf_hot | 23.75 | 23.75 | met on the schematic |
-| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 28.764 | MHz | sf_hot | 28.764 | 28.764 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1748 | dB | sf_hot | 6.1748 | 6.1748 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.566 | dB | sf_hot | -11.566 | -11.566 | met on the schematic |
-| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -7.1937 | dB | sf_hot | -7.1937 | -7.1937 | met on the schematic |
-| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 9.6775 | uV | sf_hot | 9.6775 | 9.6775 | met on the schematic |
-| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 1.7984 | mV | sf_hot | 1.7984 | 1.7984 | met on the schematic |
-| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 1.876 | mV | sf_hot | 1.876 | 1.876 | met on the schematic |
-| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 1.7993 | mV | sf_hot | 1.7993 | 1.7993 | met on the schematic |
-| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 1.0257 | V | sf_hot | 1.0257 | 1.0257 | met on the schematic |
-| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 8.5567 | mV | sf_hot temp=85 vdd=1.62 | 3.8871 | 8.5567 | met on the schematic |
-| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 3.8871 | mV | sf_hot | 3.8871 | 3.8871 | met on the schematic (stretch) |
-| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 10.767 | mV | sf_hot temp=85 vdd=1.62 | 5.6497 | 10.767 | met on the schematic |
-| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 33.007 | mV | sf_hot temp=85 vdd=1.62 | 30.514 | 33.007 | met on the schematic |
-| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 313.69 | mV | sf_hot temp=85 vdd=1.98 | 313.69 | 314.49 | met on the schematic |
-| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 8.8377 | mV | sf_hot temp=85 vdd=1.62 | 3.7693 | 8.8377 | met on the schematic |
-| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 8.3215 | mV | sf_hot azload=600f temp=85 vdd=1.62 | 1.2739 | 8.3215 | met on the schematic |
-| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.06 | ns | sf_hot azload=150f temp=85 vdd=1.98 | 2.06 | 5.58 | met on the schematic |
-| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 0.94 | ns | sf_hot azload=600f temp=85 vdd=1.98 | 0.94 | 2.59 | met on the schematic |
-| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.8351 | mV/mV | sf_hot | 6.8351 | 6.8351 | met on the schematic |
-| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 8.1548 | mV | sf_hot temp=85 vdd=1.62 | 8.0091 | 8.1548 | met on the schematic |
-| power | Receive power | at most 0.5 | 0.40747 | mW | sf_hot | 0.40747 | 0.40747 | met on the schematic |
-| power | Receive power at every corner, printed only | at most 0.5 | 0.40747 | mW | sf_hot | 0.40747 | 0.40747 | met on the schematic (stretch) |
-| standby | Supply current with en low | at most 2 | 0.0031289 | uA | sf_hot | 0.0031289 | 0.0031289 | met on the schematic (stretch) |
-| standby | Supply current with en low at every corner, printed only | at most 2 | 0.0031289 | uA | sf_hot | 0.0031289 | 0.0031289 | met on the schematic (stretch) |
-| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 72.381 | deg | sf_hot | 72.381 | 72.381 | met on the schematic |
-| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 102.77 | deg | sf_hot | 102.77 | 102.77 | met on the schematic |
-| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 3.3277 | uA | sf_hot | 3.3277 | 3.3277 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.751 | dB | sf_hot | 23.751 | 23.751 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.751 | dB | sf_hot | 23.751 | 23.751 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0067 | dB | sf_hot | 0.0067 | 0.0067 | met on the schematic |
-| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 28.804 | MHz | sf_hot | 28.804 | 28.804 | met on the schematic |
-| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 9.6726 | uV | sf_hot | 9.6726 | 9.6726 | met on the schematic |
-| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.14324 | % | sf_hot | 0.14324 | 0.14324 | met on the schematic |
-| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.05022 | % | sf_hot | 0.05022 | 0.05022 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.00046 | dB | sf_hot | 0.00046 | 0.00046 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0001 | dB | sf_hot | 0.0001 | 0.0001 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.693 | dB | sf_hot | 23.693 | 23.693 | met on the schematic |
+| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 25.656 | MHz | sf_hot | 25.656 | 25.656 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1711 | dB | sf_hot | 6.1711 | 6.1711 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.564 | dB | sf_hot | -11.564 | -11.564 | met on the schematic |
+| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -7.0454 | dB | sf_hot | -7.0454 | -7.0454 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 10.223 | uV | sf_hot | 10.223 | 10.223 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, with out read against vref and 0.5 pF on vref, referred to the transducer's open-circuit voltage | at most 12 | 10.448 | uV | sf_hot | 10.448 | 10.448 | met on the schematic |
+| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 1.8189 | mV | sf_hot | 1.8189 | 1.8189 | met on the schematic |
+| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 1.863 | mV | sf_hot | 1.863 | 1.863 | met on the schematic |
+| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 1.8192 | mV | sf_hot | 1.8192 | 1.8192 | met on the schematic |
+| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 1.0253 | V | sf_hot | 1.0253 | 1.0253 | met on the schematic |
+| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 23.743 | mV | sf_hot temp=85 vdd=1.62 | 22.206 | 23.743 | met on the schematic |
+| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 22.206 | mV | sf_hot | 22.206 | 22.206 | met on the schematic (stretch) |
+| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 10.512 | mV | sf_hot temp=85 vdd=1.62 | 5.7161 | 10.512 | met on the schematic |
+| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 39.481 | mV | sf_hot temp=85 vdd=1.62 | 29.754 | 39.481 | met on the schematic |
+| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 286.39 | mV | sf_hot temp=85 vdd=1.98 | 286.39 | 290.04 | met on the schematic |
+| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 9.3586 | mV | sf_hot temp=85 vdd=1.62 | 7.1542 | 9.3586 | met on the schematic |
+| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 22.577 | mV | sf_hot azload=150f temp=85 vdd=1.62 | 18.943 | 22.577 | met on the schematic |
+| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.3 | ns | sf_hot azload=150f temp=85 vdd=1.98 | 2.3 | 7.05 | met on the schematic |
+| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 0.82 | ns | sf_hot azload=600f temp=85 vdd=1.98 | 0.82 | 2.74 | met on the schematic |
+| echo_m12 | Smaller half of a 1 V open-circuit echo reached at the input pin in receive, -12 dB setting | at least 1 | 1.0505 | V | sf_hot | 1.0505 | 1.0505 | met on the schematic |
+| echo_m12 | Second and third harmonics of out against its 5 MHz fundamental for that echo, -12 dB setting | at most 1 | 0.18906 | % | sf_hot | 0.18906 | 0.18906 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 24 dB setting | at most 50 | 21.7 | mV | sf_hot temp=85 vdd=1.62 | 9.9527 | 21.7 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 6 dB setting | at most 50 | 2.434 | mV | sf_hot temp=85 vdd=1.98 | 1.5512 | 2.434 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, -12 dB setting | at most 50 | 1.4584 | mV | sf_hot temp=85 vdd=1.98 | 0.81317 | 1.4584 | met on the schematic |
+| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.8606 | mV/mV | sf_hot | 6.8606 | 6.8606 | met on the schematic |
+| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 23.608 | mV | sf_hot temp=85 vdd=1.62 | 22.224 | 23.608 | met on the schematic |
+| power | Receive power | at most 0.5 | 0.37228 | mW | sf_hot | 0.37228 | 0.37228 | met on the schematic |
+| power | Receive power at every corner, printed only | at most 0.5 | 0.37228 | mW | sf_hot | 0.37228 | 0.37228 | met on the schematic (stretch) |
+| standby | Supply current with en low | at most 2 | 0.0032873 | uA | sf_hot | 0.0032873 | 0.0032873 | met on the schematic (stretch) |
+| standby | Supply current with en low at every corner, printed only | at most 2 | 0.0032873 | uA | sf_hot | 0.0032873 | 0.0032873 | met on the schematic (stretch) |
+| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 73.42 | deg | sf_hot | 73.42 | 73.42 | met on the schematic |
+| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 101.9 | deg | sf_hot | 101.9 | 101.9 | met on the schematic |
+| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 3.4855 | uA | sf_hot | 3.4855 | 3.4855 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.7 | dB | sf_hot | 23.7 | 23.7 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.7 | dB | sf_hot | 23.7 | 23.7 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0159 | dB | sf_hot | 0.0159 | 0.0159 | met on the schematic |
+| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 25.543 | MHz | sf_hot | 25.543 | 25.543 | met on the schematic |
+| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 10.218 | uV | sf_hot | 10.218 | 10.218 | met on the schematic |
+| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.43889 | % | sf_hot | 0.43889 | 0.43889 | met on the schematic |
+| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.049887 | % | sf_hot | 0.049887 | 0.049887 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.00234 | dB | sf_hot | 0.00234 | 0.00234 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0002 | dB | sf_hot | 0.0002 | 0.0002 | met on the schematic |
 
 Figure lines:
 
 ```
-ac sf_hot: gain_db=23.75, f3db=2.8764e+07, f3db_mhz=28.764, gain6_db=6.1748, gainm12_db=-11.566, signal_at=14.073, supply_at=6.1475, supply_out_db=15.774, supply_in_db=-7.1937
-noise sf_hot: vn_uvrms=9.6775
-settle_steady sf_hot: error_v=0.0017984, error_mv=1.7984
-settle_ramp sf_hot: error_v=0.001876, error_mv=1.876
-settle_burst sf_hot: error_v=0.0017993, error_mv=1.7993, pin_v=1.0257
-droop sf_hot temp=85 vdd=1.62: out_hold=0.81102, droop_v=0.0085568, droop_mv=8.5567
-droop sf_hot temp=85 vdd=1.98: out_hold=0.99083, droop_v=0.0038871, droop_mv=3.8871
-droop sf_hot: out_hold=0.99083, droop_v=0.0038871, droop_mv=3.8871
-droop_echo sf_hot temp=85 vdd=1.62: out_hold=0.81102, droop_v=0.010767, pin_peak=0.040802, pin_mv=40.802, droop_mv=10.767, rail_hold=0.81102, rail_droop_v=0.033007, rail_low=-0.0010916, rail_high=1.623, rail_pin_peak=0.31449, rail_pin_mv=314.49, rail_droop_mv=33.007
-droop_echo sf_hot temp=85 vdd=1.98: out_hold=0.99083, droop_v=0.0056497, pin_peak=0.040762, pin_mv=40.762, droop_mv=5.6497, rail_hold=0.99083, rail_droop_v=0.030514, rail_low=-0.0011383, rail_high=1.9824, rail_pin_peak=0.31369, rail_pin_mv=313.69, rail_droop_mv=30.514
-droop_burst sf_hot temp=85 vdd=1.62: out_hold=0.81087, droop_v=0.0088377, inp_at_fall=-2.0119e-06, inp_mv=-0.0020119, droop_mv=8.8377
-droop_burst sf_hot temp=85 vdd=1.98: out_hold=0.99073, droop_v=0.0037693, inp_at_fall=-3.673e-06, inp_mv=-0.003673, droop_mv=3.7693
-droop_skew sf_hot azload=150f temp=85 vdd=1.62: out_hold=0.811, droop_v=0.0076003, droop_mv=7.6003, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2007e-05, hold_delay_ns=2.6, az_fall=1.2002e-05, azb_rise=1.2004e-05, skew_ns=2.59, margin_ns=3.51
-droop_skew sf_hot azload=150f temp=85 vdd=1.98: out_hold=0.99083, droop_v=0.0050211, droop_mv=5.0211, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2005e-05, hold_delay_ns=2.41, az_fall=1.2001e-05, azb_rise=1.2003e-05, skew_ns=1.8, margin_ns=2.06
-droop_skew sf_hot azload=600f temp=85 vdd=1.62: out_hold=0.81094, droop_v=0.0083214, droop_mv=8.3215, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2008e-05, hold_delay_ns=1.28, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=1.12, margin_ns=5.58
-droop_skew sf_hot azload=600f temp=85 vdd=1.98: out_hold=0.99085, droop_v=0.0012739, droop_mv=1.2739, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2006e-05, hold_delay_ns=0.83, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=0.94, margin_ns=4.26
-supply_step sf_hot: stepped=1.0584, steady=0.99004, shift_mv_per_mv=6.8351
-junctions sf_hot temp=85 vdd=1.62: droop_mv=8.1548
-junctions sf_hot temp=85 vdd=1.98: droop_mv=8.0091
-power sf_hot: idd_avg=-0.00020579, vdd_avg=1.98, rx_mw=0.40747
-standby sf_hot: idd_avg=-3.1289e-09, idd_ua=0.0031289
-stability sf_hot: main_pm24_deg=88.245, main_pm6_deg=72.381, main_pm12_deg=75.193, aux_pm_deg=102.77, main_pm_deg=72.381
-startup sf_hot: iref_fast=3.3276e-06, iref_slow=3.3276e-06, iref_toggle=3.3276e-06, iref_ua=3.3277
-cycle sf_hot: pin_mv=0.9129, gain_db=23.751
-model sf_hot: gain_err_db=0.0067, gain6_err_db=0.00046, gainm12_err_db=0.0001, gain_db=23.757, circuit_gain_db=23.75, f3db_mhz=28.804, circuit_f3db_mhz=28.763, f3db_err_pct=0.14324, vn_uvrms=9.6726, circuit_vn_uvrms=9.6775, vn_err_pct=0.05022
+ac sf_hot: gain_db=23.693, f3db=2.5656e+07, f3db_mhz=25.656, gain6_db=6.1711, gainm12_db=-11.564, signal_at=13.758, supply_at=6.1133, supply_out_db=15.726, supply_in_db=-7.0454
+noise sf_hot: vn_uvrms=10.223, vn_ref_uvrms=10.448
+settle_steady sf_hot: error_v=0.0018189, error_mv=1.8189
+settle_ramp sf_hot: error_v=0.001863, error_mv=1.863
+settle_burst sf_hot: error_v=0.0018192, error_mv=1.8192, pin_v=1.0253
+droop sf_hot temp=85 vdd=1.62: out_hold=0.81103, droop_v=0.023743, droop_mv=23.743
+droop sf_hot temp=85 vdd=1.98: out_hold=0.99089, droop_v=0.022206, droop_mv=22.206
+droop sf_hot: out_hold=0.99089, droop_v=0.022206, droop_mv=22.206
+droop_echo sf_hot temp=85 vdd=1.62: out_hold=0.81104, droop_v=0.010512, pin_peak=0.040914, pin_mv=40.914, droop_mv=10.512, rail_hold=0.81104, rail_droop_v=0.039481, rail_low=-0.0011506, rail_high=1.6224, rail_pin_peak=0.29004, rail_pin_mv=290.04, rail_droop_mv=39.481
+droop_echo sf_hot temp=85 vdd=1.98: out_hold=0.99089, droop_v=0.0057161, pin_peak=0.039805, pin_mv=39.805, droop_mv=5.7161, rail_hold=0.99089, rail_droop_v=0.029754, rail_low=-0.00085489, rail_high=1.9824, rail_pin_peak=0.28639, rail_pin_mv=286.39, rail_droop_mv=29.754
+droop_burst sf_hot temp=85 vdd=1.62: out_hold=0.81075, droop_v=0.0093586, inp_at_fall=-8.4255e-06, inp_mv=-0.0084255, droop_mv=9.3586
+droop_burst sf_hot temp=85 vdd=1.98: out_hold=0.99088, droop_v=0.0071542, inp_at_fall=-6.8607e-06, inp_mv=-0.0068607, droop_mv=7.1542
+droop_skew sf_hot azload=150f temp=85 vdd=1.62: out_hold=0.81108, droop_v=0.022577, droop_mv=22.577, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2004e-05, aux_off=1.2008e-05, hold_delay_ns=2.75, az_fall=1.2002e-05, azb_rise=1.2004e-05, skew_ns=2.74, margin_ns=3.99
+droop_skew sf_hot azload=150f temp=85 vdd=1.98: out_hold=0.99085, droop_v=0.018943, droop_mv=18.943, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2006e-05, hold_delay_ns=2.57, az_fall=1.2001e-05, azb_rise=1.2003e-05, skew_ns=1.93, margin_ns=2.3
+droop_skew sf_hot azload=600f temp=85 vdd=1.62: out_hold=0.81108, droop_v=0.021865, droop_mv=21.865, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2009e-05, hold_delay_ns=1.26, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=0.95, margin_ns=7.05
+droop_skew sf_hot azload=600f temp=85 vdd=1.98: out_hold=0.99088, droop_v=0.019192, droop_mv=19.192, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2007e-05, hold_delay_ns=0.96, az_fall=1.2003e-05, azb_rise=1.2002e-05, skew_ns=0.82, margin_ns=4.97
+echo_m12 sf_hot: pin_v=1.0505, pin_high_v=1.0537, pin_low_v=-1.0505, out_mv=278.03, distortion_pct=0.18906
+droop_large sf_hot temp=85 vdd=1.62: hold24=0.81104, droop24_v=0.0217, pin24_v=0.5633, vgn24_low=0.20843, vgp24_high=1.3138, droop24_mv=21.7, hold6=0.81109, droop6_v=0.0015512, pin6_v=1.15, vgn6_low=0.14521, vgp6_high=1.2811, droop6_mv=1.5512, holdm12=0.8111, droopm12_v=0.00081317, pinm12_v=1.0548, vgnm12_low=0.56555, vgpm12_high=0.9646, droopm12_mv=0.81317
+droop_large sf_hot temp=85 vdd=1.98: hold24=0.99089, droop24_v=0.0099527, pin24_v=0.54468, vgn24_low=0.21808, vgp24_high=1.6541, droop24_mv=9.9527, hold6=0.99088, droop6_v=0.002434, pin6_v=1.1491, vgn6_low=0.20515, vgp6_high=1.5918, droop6_mv=2.434, holdm12=0.99089, droopm12_v=0.0014584, pinm12_v=1.0232, vgnm12_low=0.55855, vgpm12_high=1.2997, droopm12_mv=1.4584
+supply_step sf_hot: stepped=1.0578, steady=0.98923, shift_mv_per_mv=6.8606
+junctions sf_hot temp=85 vdd=1.62: droop_mv=23.608
+junctions sf_hot temp=85 vdd=1.98: droop_mv=22.224
+power sf_hot: idd_avg=-0.00018802, vdd_avg=1.98, rx_mw=0.37228
+standby sf_hot: idd_avg=-3.2873e-09, idd_ua=0.0032873
+stability sf_hot: main_pm24_deg=88.679, main_pm6_deg=73.42, main_pm12_deg=76.449, aux_pm_deg=101.9, main_pm_deg=73.42
+startup sf_hot: iref_fast=3.4855e-06, iref_slow=3.4855e-06, iref_toggle=3.4855e-06, iref_ua=3.4855
+cycle sf_hot: pin_mv=0.8993, gain_db=23.7
+model sf_hot: gain_err_db=0.0159, gain6_err_db=0.00234, gainm12_err_db=0.0002, gain_db=23.709, circuit_gain_db=23.693, f3db_mhz=25.543, circuit_f3db_mhz=25.655, f3db_err_pct=0.43889, vn_uvrms=10.218, circuit_vn_uvrms=10.223, vn_err_pct=0.049887
 ```
 
 ## fs_cold
@@ -456,72 +510,81 @@ Process fs, 0 C, 1.62 V, res and cap typical.
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.691 | dB | fs_cold | 23.691 | 23.691 | met on the schematic |
-| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 26.056 | MHz | fs_cold | 26.056 | 26.056 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.4629 | dB | fs_cold | 6.4629 | 6.4629 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.168 | dB | fs_cold | -11.168 | -11.168 | met on the schematic |
-| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -7.0289 | dB | fs_cold | -7.0289 | -7.0289 | met on the schematic |
-| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 8.8074 | uV | fs_cold | 8.8074 | 8.8074 | met on the schematic |
-| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 0.62302 | mV | fs_cold | 0.62302 | 0.62302 | met on the schematic |
-| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 3.9619 | mV | fs_cold | 3.9619 | 3.9619 | met on the schematic |
-| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 0.47123 | mV | fs_cold | 0.47123 | 0.47123 | met on the schematic |
-| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 0.97018 | V | fs_cold | 0.97018 | 0.97018 | met on the schematic |
-| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 15.398 | mV | fs_cold temp=85 vdd=1.98 | 5.3975 | 15.398 | met on the schematic |
-| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 7.7055 | mV | fs_cold | 7.7055 | 7.7055 | met on the schematic (stretch) |
-| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 15.855 | mV | fs_cold temp=85 vdd=1.98 | 5.4418 | 15.855 | met on the schematic |
-| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 16.12 | mV | fs_cold temp=85 vdd=1.98 | 15.329 | 16.12 | met on the schematic |
-| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 320.28 | mV | fs_cold temp=85 vdd=1.62 | 320.28 | 331.7 | met on the schematic |
-| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 15.442 | mV | fs_cold temp=85 vdd=1.98 | 3.1742 | 15.442 | met on the schematic |
-| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 13.176 | mV | fs_cold azload=150f temp=85 vdd=1.98 | 2.4288 | 13.176 | met on the schematic |
-| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.06 | ns | fs_cold azload=150f temp=85 vdd=1.98 | 2.06 | 6.97 | met on the schematic |
-| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 1.11 | ns | fs_cold azload=150f temp=85 vdd=1.98 | 1.11 | 2.14 | met on the schematic |
-| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.9574 | mV/mV | fs_cold | 6.9574 | 6.9574 | met on the schematic |
-| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 16.787 | mV | fs_cold temp=85 vdd=1.98 | 9.6908 | 16.787 | met on the schematic |
-| power | Receive power | at most 0.5 | 0.23154 | mW | fs_cold | 0.23154 | 0.23154 | met on the schematic |
-| power | Receive power at every corner, printed only | at most 0.5 | 0.23154 | mW | fs_cold | 0.23154 | 0.23154 | met on the schematic (stretch) |
-| standby | Supply current with en low | at most 2 | 0.00021388 | uA | fs_cold | 0.00021388 | 0.00021388 | met on the schematic (stretch) |
-| standby | Supply current with en low at every corner, printed only | at most 2 | 0.00021388 | uA | fs_cold | 0.00021388 | 0.00021388 | met on the schematic (stretch) |
-| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 56.518 | deg | fs_cold | 56.518 | 56.518 | met on the schematic |
-| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 46.185 | deg | fs_cold | 46.185 | 46.185 | met on the schematic |
-| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 2.6299 | uA | fs_cold | 2.6299 | 2.6299 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.693 | dB | fs_cold | 23.693 | 23.693 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.693 | dB | fs_cold | 23.693 | 23.693 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0136 | dB | fs_cold | 0.0136 | 0.0136 | met on the schematic |
-| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 26.026 | MHz | fs_cold | 26.026 | 26.026 | met on the schematic |
-| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 8.8032 | uV | fs_cold | 8.8032 | 8.8032 | met on the schematic |
-| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.11092 | % | fs_cold | 0.11092 | 0.11092 | met on the schematic |
-| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.04712 | % | fs_cold | 0.04712 | 0.04712 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.02072 | dB | fs_cold | 0.02072 | 0.02072 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0189 | dB | fs_cold | 0.0189 | 0.0189 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.651 | dB | fs_cold | 23.651 | 23.651 | met on the schematic |
+| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 25.166 | MHz | fs_cold | 25.166 | 25.166 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.4626 | dB | fs_cold | 6.4626 | 6.4626 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.31 | dB | fs_cold | -11.31 | -11.31 | met on the schematic |
+| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -6.9003 | dB | fs_cold | -6.9003 | -6.9003 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 9.1625 | uV | fs_cold | 9.1625 | 9.1625 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, with out read against vref and 0.5 pF on vref, referred to the transducer's open-circuit voltage | at most 12 | 9.3653 | uV | fs_cold | 9.3653 | 9.3653 | met on the schematic |
+| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 0.39351 | mV | fs_cold | 0.39351 | 0.39351 | met on the schematic |
+| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 3.3691 | mV | fs_cold | 3.3691 | 3.3691 | met on the schematic |
+| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 0.71143 | mV | fs_cold | 0.71143 | 0.71143 | met on the schematic |
+| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 0.98321 | V | fs_cold | 0.98321 | 0.98321 | met on the schematic |
+| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 21.096 | mV | fs_cold temp=85 vdd=1.62 | 20.027 | 21.096 | met on the schematic |
+| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 23.596 | mV | fs_cold | 23.596 | 23.596 | met on the schematic (stretch) |
+| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 8.3714 | mV | fs_cold temp=85 vdd=1.98 | 5.5323 | 8.3714 | met on the schematic |
+| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 31.977 | mV | fs_cold temp=85 vdd=1.62 | 20.343 | 31.977 | met on the schematic |
+| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 304.75 | mV | fs_cold temp=85 vdd=1.62 | 304.75 | 309.6 | met on the schematic |
+| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 9.0293 | mV | fs_cold temp=85 vdd=1.98 | 4.1447 | 9.0293 | met on the schematic |
+| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 19.714 | mV | fs_cold azload=150f temp=85 vdd=1.62 | 18 | 19.714 | met on the schematic |
+| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.32 | ns | fs_cold azload=150f temp=85 vdd=1.98 | 2.32 | 8.18 | met on the schematic |
+| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 1.18 | ns | fs_cold azload=150f temp=85 vdd=1.98 | 1.18 | 2.05 | met on the schematic |
+| echo_m12 | Smaller half of a 1 V open-circuit echo reached at the input pin in receive, -12 dB setting | at least 1 | 1.0491 | V | fs_cold | 1.0491 | 1.0491 | met on the schematic |
+| echo_m12 | Second and third harmonics of out against its 5 MHz fundamental for that echo, -12 dB setting | at most 1 | 2.2647 | % | fs_cold | 2.2647 | 2.2647 | missed on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 24 dB setting | at most 50 | 18.138 | mV | fs_cold temp=85 vdd=1.98 | 10.793 | 18.138 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 6 dB setting | at most 50 | 6.4381 | mV | fs_cold temp=85 vdd=1.98 | 4.9458 | 6.4381 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, -12 dB setting | at most 50 | 1.5873 | mV | fs_cold temp=85 vdd=1.98 | 1.0303 | 1.5873 | met on the schematic |
+| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.9541 | mV/mV | fs_cold | 6.9541 | 6.9541 | met on the schematic |
+| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 20.546 | mV | fs_cold temp=85 vdd=1.62 | 20.108 | 20.546 | met on the schematic |
+| power | Receive power | at most 0.5 | 0.22595 | mW | fs_cold | 0.22595 | 0.22595 | met on the schematic |
+| power | Receive power at every corner, printed only | at most 0.5 | 0.22595 | mW | fs_cold | 0.22595 | 0.22595 | met on the schematic (stretch) |
+| standby | Supply current with en low | at most 2 | 0.00027971 | uA | fs_cold | 0.00027971 | 0.00027971 | met on the schematic (stretch) |
+| standby | Supply current with en low at every corner, printed only | at most 2 | 0.00027971 | uA | fs_cold | 0.00027971 | 0.00027971 | met on the schematic (stretch) |
+| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 56.919 | deg | fs_cold | 56.919 | 56.919 | met on the schematic |
+| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 70.412 | deg | fs_cold | 70.412 | 70.412 | met on the schematic |
+| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 2.7661 | uA | fs_cold | 2.7661 | 2.7661 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.649 | dB | fs_cold | 23.649 | 23.649 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.649 | dB | fs_cold | 23.649 | 23.649 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0229 | dB | fs_cold | 0.0229 | 0.0229 | met on the schematic |
+| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 25.012 | MHz | fs_cold | 25.012 | 25.012 | met on the schematic |
+| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 9.1584 | uV | fs_cold | 9.1584 | 9.1584 | met on the schematic |
+| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.61154 | % | fs_cold | 0.61154 | 0.61154 | met on the schematic |
+| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.049656 | % | fs_cold | 0.049656 | 0.049656 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.02092 | dB | fs_cold | 0.02092 | 0.02092 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0049 | dB | fs_cold | 0.0049 | 0.0049 | met on the schematic |
 
 Figure lines:
 
 ```
-ac fs_cold: gain_db=23.691, f3db=2.6056e+07, f3db_mhz=26.056, gain6_db=6.4629, gainm12_db=-11.168, signal_at=13.936, supply_at=6.2044, supply_out_db=15.854, supply_in_db=-7.0289
-noise fs_cold: vn_uvrms=8.8074
-settle_steady fs_cold: error_v=0.00062302, error_mv=0.62302
-settle_ramp fs_cold: error_v=0.0039619, error_mv=3.9619
-settle_burst fs_cold: error_v=0.00047123, error_mv=0.47123, pin_v=0.97018
-droop fs_cold temp=85 vdd=1.62: out_hold=0.81168, droop_v=0.0053975, droop_mv=5.3975
-droop fs_cold temp=85 vdd=1.98: out_hold=0.99154, droop_v=0.015398, droop_mv=15.398
-droop fs_cold: out_hold=0.81058, droop_v=0.0077055, droop_mv=7.7055
-droop_echo fs_cold temp=85 vdd=1.62: out_hold=0.81168, droop_v=0.0054418, pin_peak=0.040965, pin_mv=40.965, droop_mv=5.4418, rail_hold=0.81168, rail_droop_v=0.015329, rail_low=-0.0016425, rail_high=1.6228, rail_pin_peak=0.32028, rail_pin_mv=320.28, rail_droop_mv=15.329
-droop_echo fs_cold temp=85 vdd=1.98: out_hold=0.99154, droop_v=0.015855, pin_peak=0.039985, pin_mv=39.986, droop_mv=15.855, rail_hold=0.99154, rail_droop_v=0.01612, rail_low=-0.0010534, rail_high=1.9995, rail_pin_peak=0.33171, rail_pin_mv=331.7, rail_droop_mv=16.12
-droop_burst fs_cold temp=85 vdd=1.62: out_hold=0.81318, droop_v=0.0031742, inp_at_fall=8.9652e-05, inp_mv=0.089652, droop_mv=3.1742
-droop_burst fs_cold temp=85 vdd=1.98: out_hold=0.99157, droop_v=0.015442, inp_at_fall=-8.2879e-07, inp_mv=-0.00082879, droop_mv=15.442
-droop_skew fs_cold azload=150f temp=85 vdd=1.62: out_hold=0.81173, droop_v=0.0027626, droop_mv=2.7626, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2006e-05, hold_delay_ns=2.39, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.42, margin_ns=3.16
-droop_skew fs_cold azload=150f temp=85 vdd=1.98: out_hold=0.99145, droop_v=0.013176, droop_mv=13.176, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2005e-05, hold_delay_ns=2.18, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.11, margin_ns=2.06
-droop_skew fs_cold azload=600f temp=85 vdd=1.62: out_hold=0.81173, droop_v=0.0024288, droop_mv=2.4288, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2009e-05, hold_delay_ns=1.03, az_fall=1.2004e-05, azb_rise=1.2002e-05, skew_ns=2.14, margin_ns=6.97
-droop_skew fs_cold azload=600f temp=85 vdd=1.98: out_hold=0.99157, droop_v=0.0087897, droop_mv=8.7897, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2001e-05, aux_off=1.2006e-05, hold_delay_ns=0.77, az_fall=1.2003e-05, azb_rise=1.2001e-05, skew_ns=1.53, margin_ns=4.95
-supply_step fs_cold: stepped=0.87937, steady=0.8098, shift_mv_per_mv=6.9574
-junctions fs_cold temp=85 vdd=1.62: droop_mv=9.6908
-junctions fs_cold temp=85 vdd=1.98: droop_mv=16.787
-power fs_cold: idd_avg=-0.00014292, vdd_avg=1.62, rx_mw=0.23154
-standby fs_cold: idd_avg=-2.1388e-10, idd_ua=0.00021388
-stability fs_cold: main_pm24_deg=88.104, main_pm6_deg=59.108, main_pm12_deg=56.518, aux_pm_deg=46.185, main_pm_deg=56.518
-startup fs_cold: iref_fast=2.6299e-06, iref_slow=2.6299e-06, iref_toggle=2.6299e-06, iref_ua=2.6299
-cycle fs_cold: pin_mv=0.9101, gain_db=23.693
-model fs_cold: gain_err_db=0.0136, gain6_err_db=0.02072, gainm12_err_db=0.0189, gain_db=23.705, circuit_gain_db=23.692, f3db_mhz=26.026, circuit_f3db_mhz=26.055, f3db_err_pct=0.11092, vn_uvrms=8.8032, circuit_vn_uvrms=8.8074, vn_err_pct=0.04712
+ac fs_cold: gain_db=23.651, f3db=2.5166e+07, f3db_mhz=25.166, gain6_db=6.4626, gainm12_db=-11.31, signal_at=13.672, supply_at=6.1774, supply_out_db=15.816, supply_in_db=-6.9003
+noise fs_cold: vn_uvrms=9.1625, vn_ref_uvrms=9.3653
+settle_steady fs_cold: error_v=0.00039351, error_mv=0.39351
+settle_ramp fs_cold: error_v=0.0033691, error_mv=3.3691
+settle_burst fs_cold: error_v=0.00071143, error_mv=0.71143, pin_v=0.98321
+droop fs_cold temp=85 vdd=1.62: out_hold=0.81164, droop_v=0.021095, droop_mv=21.096
+droop fs_cold temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.020027, droop_mv=20.027
+droop fs_cold: out_hold=0.81055, droop_v=0.023596, droop_mv=23.596
+droop_echo fs_cold temp=85 vdd=1.62: out_hold=0.81164, droop_v=0.0055322, pin_peak=0.040914, pin_mv=40.914, droop_mv=5.5323, rail_hold=0.81164, rail_droop_v=0.031977, rail_low=-0.00066981, rail_high=1.6233, rail_pin_peak=0.30475, rail_pin_mv=304.75, rail_droop_mv=31.977
+droop_echo fs_cold temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.0083714, pin_peak=0.039969, pin_mv=39.969, droop_mv=8.3714, rail_hold=0.99146, rail_droop_v=0.020343, rail_low=-0.00040682, rail_high=1.9928, rail_pin_peak=0.3096, rail_pin_mv=309.6, rail_droop_mv=20.343
+droop_burst fs_cold temp=85 vdd=1.62: out_hold=0.81347, droop_v=0.0041447, inp_at_fall=0.00011447, inp_mv=0.11447, droop_mv=4.1447
+droop_burst fs_cold temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.0090293, inp_at_fall=-4.9359e-06, inp_mv=-0.0049359, droop_mv=9.0293
+droop_skew fs_cold azload=150f temp=85 vdd=1.62: out_hold=0.81165, droop_v=0.019714, droop_mv=19.714, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2007e-05, hold_delay_ns=2.49, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.51, margin_ns=3.83
+droop_skew fs_cold azload=150f temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.018, droop_mv=18, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2005e-05, hold_delay_ns=2.31, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.18, margin_ns=2.32
+droop_skew fs_cold azload=600f temp=85 vdd=1.62: out_hold=0.81167, droop_v=0.019544, droop_mv=19.544, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.201e-05, hold_delay_ns=1.04, az_fall=1.2004e-05, azb_rise=1.2002e-05, skew_ns=2.05, margin_ns=8.18
+droop_skew fs_cold azload=600f temp=85 vdd=1.98: out_hold=0.99144, droop_v=0.018006, droop_mv=18.006, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2002e-05, aux_off=1.2007e-05, hold_delay_ns=0.88, az_fall=1.2003e-05, azb_rise=1.2001e-05, skew_ns=1.45, margin_ns=5.61
+echo_m12 fs_cold: pin_v=1.0491, pin_high_v=1.0491, pin_low_v=-1.0535, out_mv=283.11, distortion_pct=2.2647
+droop_large fs_cold temp=85 vdd=1.62: hold24=0.81164, droop24_v=0.010793, pin24_v=0.62482, vgn24_low=0.23451, vgp24_high=1.5207, droop24_mv=10.793, hold6=0.81165, droop6_v=0.0049458, pin6_v=1.1434, vgn6_low=0.22013, vgp6_high=1.4524, droop6_mv=4.9458, holdm12=0.81165, droopm12_v=0.0010303, pinm12_v=1.0367, vgnm12_low=0.62094, vgpm12_high=1.0858, droopm12_mv=1.0303
+droop_large fs_cold temp=85 vdd=1.98: hold24=0.99146, droop24_v=0.018138, pin24_v=0.59381, vgn24_low=0.24523, vgp24_high=1.8499, droop24_mv=18.138, hold6=0.99145, droop6_v=0.0064381, pin6_v=1.1523, vgn6_low=0.2694, vgp6_high=1.7481, droop6_mv=6.4381, holdm12=0.99147, droopm12_v=0.0015873, pinm12_v=1.0721, vgnm12_low=0.62477, vgpm12_high=1.4519, droopm12_mv=1.5873
+supply_step fs_cold: stepped=0.87956, steady=0.81002, shift_mv_per_mv=6.9541
+junctions fs_cold temp=85 vdd=1.62: droop_mv=20.546
+junctions fs_cold temp=85 vdd=1.98: droop_mv=20.108
+power fs_cold: idd_avg=-0.00013947, vdd_avg=1.62, rx_mw=0.22595
+standby fs_cold: idd_avg=-2.7971e-10, idd_ua=0.00027971
+stability fs_cold: main_pm24_deg=88.895, main_pm6_deg=59.191, main_pm12_deg=56.919, aux_pm_deg=70.412, main_pm_deg=56.919
+startup fs_cold: iref_fast=2.7661e-06, iref_slow=2.7661e-06, iref_toggle=2.7661e-06, iref_ua=2.7661
+cycle fs_cold: pin_mv=0.8976, gain_db=23.649
+model fs_cold: gain_err_db=0.0229, gain6_err_db=0.02092, gainm12_err_db=0.0049, gain_db=23.674, circuit_gain_db=23.651, f3db_mhz=25.012, circuit_f3db_mhz=25.166, f3db_err_pct=0.61154, vn_uvrms=9.1584, circuit_vn_uvrms=9.163, vn_err_pct=0.049656
 ```
 
 ## fs_hot
@@ -530,74 +593,83 @@ Process fs, 85 C, 1.98 V, res and cap typical.
 
 | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.734 | dB | fs_hot | 23.734 | 23.734 | met on the schematic |
-| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 26.574 | MHz | fs_hot | 26.574 | 26.574 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1734 | dB | fs_hot | 6.1734 | 6.1734 | met on the schematic |
-| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.561 | dB | fs_hot | -11.561 | -11.561 | met on the schematic |
-| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -7.1631 | dB | fs_hot | -7.1631 | -7.1631 | met on the schematic |
-| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 9.9014 | uV | fs_hot | 9.9014 | 9.9014 | met on the schematic |
-| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 2.3282 | mV | fs_hot | 2.3282 | 2.3282 | met on the schematic |
-| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 2.2971 | mV | fs_hot | 2.2971 | 2.2971 | met on the schematic |
-| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 2.3247 | mV | fs_hot | 2.3247 | 2.3247 | met on the schematic |
-| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 1.0184 | V | fs_hot | 1.0184 | 1.0184 | met on the schematic |
-| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 15.398 | mV | fs_hot temp=85 vdd=1.98 | 5.3975 | 15.398 | met on the schematic |
-| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 15.398 | mV | fs_hot | 15.398 | 15.398 | met on the schematic (stretch) |
-| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 15.855 | mV | fs_hot temp=85 vdd=1.98 | 5.4418 | 15.855 | met on the schematic |
-| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 16.12 | mV | fs_hot temp=85 vdd=1.98 | 15.329 | 16.12 | met on the schematic |
-| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 320.28 | mV | fs_hot temp=85 vdd=1.62 | 320.28 | 331.7 | met on the schematic |
-| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 15.442 | mV | fs_hot temp=85 vdd=1.98 | 3.1742 | 15.442 | met on the schematic |
-| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 13.176 | mV | fs_hot azload=150f temp=85 vdd=1.98 | 2.4288 | 13.176 | met on the schematic |
-| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.06 | ns | fs_hot azload=150f temp=85 vdd=1.98 | 2.06 | 6.97 | met on the schematic |
-| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 1.11 | ns | fs_hot azload=150f temp=85 vdd=1.98 | 1.11 | 2.14 | met on the schematic |
-| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.8577 | mV/mV | fs_hot | 6.8577 | 6.8577 | met on the schematic |
-| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 16.787 | mV | fs_hot temp=85 vdd=1.98 | 9.6908 | 16.787 | met on the schematic |
-| power | Receive power | at most 0.5 | 0.38157 | mW | fs_hot | 0.38157 | 0.38157 | met on the schematic |
-| power | Receive power at every corner, printed only | at most 0.5 | 0.38157 | mW | fs_hot | 0.38157 | 0.38157 | met on the schematic (stretch) |
-| standby | Supply current with en low | at most 2 | 0.0014092 | uA | fs_hot | 0.0014092 | 0.0014092 | met on the schematic (stretch) |
-| standby | Supply current with en low at every corner, printed only | at most 2 | 0.0014092 | uA | fs_hot | 0.0014092 | 0.0014092 | met on the schematic (stretch) |
-| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 73.024 | deg | fs_hot | 73.024 | 73.024 | met on the schematic |
-| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 118.97 | deg | fs_hot | 118.97 | 118.97 | met on the schematic |
-| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 3.3916 | uA | fs_hot | 3.3916 | 3.3916 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.744 | dB | fs_hot | 23.744 | 23.744 | met on the schematic |
-| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.744 | dB | fs_hot | 23.744 | 23.744 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0071 | dB | fs_hot | 0.0071 | 0.0071 | met on the schematic |
-| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 26.601 | MHz | fs_hot | 26.601 | 26.601 | met on the schematic |
-| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 9.8969 | uV | fs_hot | 9.8969 | 9.8969 | met on the schematic |
-| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.10499 | % | fs_hot | 0.10499 | 0.10499 | met on the schematic |
-| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.04464 | % | fs_hot | 0.04464 | 0.04464 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.00142 | dB | fs_hot | 0.00142 | 0.00142 | met on the schematic |
-| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0004 | dB | fs_hot | 0.0004 | 0.0004 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 24 dB setting, from the input pin | at least 22.5, at most 25.5 | 23.695 | dB | fs_hot | 23.695 | 23.695 | met on the schematic |
+| ac | Upper -3 dB frequency, 24 dB setting, 0.5 pF load | at least 10 | 25.511 | MHz | fs_hot | 25.511 | 25.511 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, 6 dB setting, from the input pin | at least 4.5, at most 7.5 | 6.1705 | dB | fs_hot | 6.1705 | 6.1705 | met on the schematic |
+| ac | Mid-band gain at 5 MHz, -12 dB setting, from the input pin | at least -13.5, at most -10.5 | -11.562 | dB | fs_hot | -11.562 | -11.562 | met on the schematic |
+| ac | vdd to out at 5 MHz, 24 dB setting, referred to the input by the signal gain | at most -6 | -7.0309 | dB | fs_hot | -7.0309 | -7.0309 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, referred to the transducer's open-circuit voltage | at most 12 | 10.255 | uV | fs_hot | 10.255 | 10.255 | met on the schematic |
+| noise | Input noise from 2.5 to 7.5 MHz, 24 dB setting, with out read against vref and 0.5 pF on vref, referred to the transducer's open-circuit voltage | at most 12 | 10.484 | uV | fs_hot | 10.484 | 10.484 | met on the schematic |
+| settle_steady | abs(out - vref) from 5 us after bias-loop enable, supplies settled | at most 20 | 2.2218 | mV | fs_hot | 2.2218 | 2.2218 | met on the schematic |
+| settle_ramp | abs(out - vref) from 5 us after bias-loop enable, enable asserted during the supply ramp | at most 20 | 2.2032 | mV | fs_hot | 2.2032 | 2.2032 | met on the schematic |
+| settle_burst | abs(out - vref) from 5 us after bias-loop enable, after a 0.9 V 1 us burst at the input | at most 20 | 2.2207 | mV | fs_hot | 2.2207 | 2.2207 | met on the schematic |
+| settle_burst | Burst amplitude reached at the input pin in the settle_burst bench | at least 0.9 | 1.0136 | V | fs_hot | 1.0136 | 1.0136 | met on the schematic |
+| droop | Output change from the switch opening through 200 us of receive, 24 dB setting | at most 50 | 21.096 | mV | fs_hot temp=85 vdd=1.62 | 20.027 | 21.096 | met on the schematic |
+| droop | Output change through 200 us of receive at each corner's own temperature and supply, printed only | at most 50 | 20.027 | mV | fs_hot | 20.027 | 20.027 | met on the schematic (stretch) |
+| droop_echo | Output change through 200 us of receive after a 40 mV echo at the pin, 24 dB setting | at most 50 | 8.3714 | mV | fs_hot temp=85 vdd=1.98 | 5.5323 | 8.3714 | met on the schematic |
+| droop_echo | Output change through 200 us of receive after an echo that drives out from rail to rail, 24 dB setting | at most 50 | 31.977 | mV | fs_hot temp=85 vdd=1.62 | 20.343 | 31.977 | met on the schematic |
+| droop_echo | Echo amplitude reached at the input pin in the droop_rail case | at least 200 | 304.75 | mV | fs_hot temp=85 vdd=1.62 | 304.75 | 309.6 | met on the schematic |
+| droop_burst | Output change through 200 us of receive when tx falls 3 us after a 0.9 V burst ending on a half cycle | at most 50 | 9.0293 | mV | fs_hot temp=85 vdd=1.98 | 4.1447 | 9.0293 | met on the schematic |
+| droop_skew | Output change through 200 us of receive with 150 fF on one of az and azb and 600 fF on the other, which slow and skew the hold gate's opening | at most 50 | 19.714 | mV | fs_hot azload=150f temp=85 vdd=1.62 | 18 | 19.714 | met on the schematic |
+| droop_skew | Time from the hold gate opening to the aux turning off at tx falling, with 150 fF on one of az and azb and 600 fF on the other | at least 0 | 2.32 | ns | fs_hot azload=150f temp=85 vdd=1.98 | 2.32 | 8.18 | met on the schematic |
+| droop_skew | Skew between az falling and azb rising that the droop_skew and release_order rows were run with | at least 0.5 | 1.18 | ns | fs_hot azload=150f temp=85 vdd=1.98 | 1.18 | 2.05 | met on the schematic |
+| echo_m12 | Smaller half of a 1 V open-circuit echo reached at the input pin in receive, -12 dB setting | at least 1 | 1.0516 | V | fs_hot | 1.0516 | 1.0516 | met on the schematic |
+| echo_m12 | Second and third harmonics of out against its 5 MHz fundamental for that echo, -12 dB setting | at most 1 | 0.3471 | % | fs_hot | 0.3471 | 0.3471 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 24 dB setting | at most 50 | 18.138 | mV | fs_hot temp=85 vdd=1.98 | 10.793 | 18.138 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, 6 dB setting | at most 50 | 6.4381 | mV | fs_hot temp=85 vdd=1.98 | 4.9458 | 6.4381 | met on the schematic |
+| droop_large | Output change through 200 us of receive after an echo of 1 V open-circuit amplitude at the transducer, -12 dB setting | at most 50 | 1.5873 | mV | fs_hot temp=85 vdd=1.98 | 1.0303 | 1.5873 | met on the schematic |
+| supply_step | Output shift per mV of a vdd step 100 us into receive, 24 dB setting | at most 7.5 | 6.8726 | mV/mV | fs_hot | 6.8726 | 6.8726 | met on the schematic |
+| junctions | Output change through 200 us of receive, 24 dB setting, with each held node's junctions counted once in the extracted netlist | at most 50 | 20.546 | mV | fs_hot temp=85 vdd=1.62 | 20.108 | 20.546 | met on the schematic |
+| power | Receive power | at most 0.5 | 0.36953 | mW | fs_hot | 0.36953 | 0.36953 | met on the schematic |
+| power | Receive power at every corner, printed only | at most 0.5 | 0.36953 | mW | fs_hot | 0.36953 | 0.36953 | met on the schematic (stretch) |
+| standby | Supply current with en low | at most 2 | 0.001498 | uA | fs_hot | 0.001498 | 0.001498 | met on the schematic (stretch) |
+| standby | Supply current with en low at every corner, printed only | at most 2 | 0.001498 | uA | fs_hot | 0.001498 | 0.001498 | met on the schematic (stretch) |
+| stability | Phase margin of the LNA loop in receive, worst gain setting | at least 45 | 73.562 | deg | fs_hot | 73.562 | 73.562 | met on the schematic |
+| stability | Phase margin of the auto-zero loop in transmit | at least 45 | 117 | deg | fs_hot | 117 | 117 | met on the schematic |
+| startup | Beta-multiplier current after fast and slow supply ramps and an enable toggle | at least 2 | 3.4946 | uA | fs_hot | 3.4946 | 3.4946 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient, typical corner | at least 22.5, at most 25.5 | 23.694 | dB | fs_hot | 23.694 | 23.694 | met on the schematic |
+| cycle | Whole transmit and receive cycle, echo gain at 5 MHz from the transient | at least 22.5, at most 25.5 | 23.694 | dB | fs_hot | 23.694 | 23.694 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 24 dB setting | at most 0.5 | 0.0161 | dB | fs_hot | 0.0161 | 0.0161 | met on the schematic |
+| model | Model -3 dB bandwidth at the 24 dB setting | at least 10 | 25.396 | MHz | fs_hot | 25.396 | 25.396 | met on the schematic |
+| model | Model input noise, 2.5 to 7.5 MHz, referred to the transducer's open-circuit voltage | at most 12 | 10.251 | uV | fs_hot | 10.251 | 10.251 | met on the schematic |
+| model | Model bandwidth against the transistor circuit's, 24 dB setting | at most 5 | 0.44649 | % | fs_hot | 0.44649 | 0.44649 | met on the schematic |
+| model | Model input noise against the transistor circuit's .noise estimate, 24 dB setting | at most 5 | 0.047776 | % | fs_hot | 0.047776 | 0.047776 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, 6 dB setting | at most 0.5 | 0.00233 | dB | fs_hot | 0.00233 | 0.00233 | met on the schematic |
+| model | abs(model gain - transistor gain) at 5 MHz, -12 dB setting | at most 0.5 | 0.0002 | dB | fs_hot | 0.0002 | 0.0002 | met on the schematic |
 
 Figure lines:
 
 ```
-ac fs_hot: gain_db=23.734, f3db=2.6574e+07, f3db_mhz=26.574, gain6_db=6.1734, gainm12_db=-11.561, signal_at=14.013, supply_at=6.1429, supply_out_db=15.767, supply_in_db=-7.1631
-noise fs_hot: vn_uvrms=9.9014
-settle_steady fs_hot: error_v=0.0023282, error_mv=2.3282
-settle_ramp fs_hot: error_v=0.0022971, error_mv=2.2971
-settle_burst fs_hot: error_v=0.0023247, error_mv=2.3247, pin_v=1.0184
-droop fs_hot temp=85 vdd=1.62: out_hold=0.81168, droop_v=0.0053975, droop_mv=5.3975
-droop fs_hot temp=85 vdd=1.98: out_hold=0.99154, droop_v=0.015398, droop_mv=15.398
-droop fs_hot: out_hold=0.99154, droop_v=0.015398, droop_mv=15.398
-droop_echo fs_hot temp=85 vdd=1.62: out_hold=0.81168, droop_v=0.0054418, pin_peak=0.040965, pin_mv=40.965, droop_mv=5.4418, rail_hold=0.81168, rail_droop_v=0.015329, rail_low=-0.0016425, rail_high=1.6228, rail_pin_peak=0.32028, rail_pin_mv=320.28, rail_droop_mv=15.329
-droop_echo fs_hot temp=85 vdd=1.98: out_hold=0.99154, droop_v=0.015855, pin_peak=0.039985, pin_mv=39.986, droop_mv=15.855, rail_hold=0.99154, rail_droop_v=0.01612, rail_low=-0.0010534, rail_high=1.9995, rail_pin_peak=0.33171, rail_pin_mv=331.7, rail_droop_mv=16.12
-droop_burst fs_hot temp=85 vdd=1.62: out_hold=0.81318, droop_v=0.0031742, inp_at_fall=8.9652e-05, inp_mv=0.089652, droop_mv=3.1742
-droop_burst fs_hot temp=85 vdd=1.98: out_hold=0.99157, droop_v=0.015442, inp_at_fall=-8.2879e-07, inp_mv=-0.00082879, droop_mv=15.442
-droop_skew fs_hot azload=150f temp=85 vdd=1.62: out_hold=0.81173, droop_v=0.0027626, droop_mv=2.7626, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2006e-05, hold_delay_ns=2.39, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.42, margin_ns=3.16
-droop_skew fs_hot azload=150f temp=85 vdd=1.98: out_hold=0.99145, droop_v=0.013176, droop_mv=13.176, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2005e-05, hold_delay_ns=2.18, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.11, margin_ns=2.06
-droop_skew fs_hot azload=600f temp=85 vdd=1.62: out_hold=0.81173, droop_v=0.0024288, droop_mv=2.4288, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.2009e-05, hold_delay_ns=1.03, az_fall=1.2004e-05, azb_rise=1.2002e-05, skew_ns=2.14, margin_ns=6.97
-droop_skew fs_hot azload=600f temp=85 vdd=1.98: out_hold=0.99157, droop_v=0.0087897, droop_mv=8.7897, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2001e-05, aux_off=1.2006e-05, hold_delay_ns=0.77, az_fall=1.2003e-05, azb_rise=1.2001e-05, skew_ns=1.53, margin_ns=4.95
-supply_step fs_hot: stepped=1.0678, steady=0.9992, shift_mv_per_mv=6.8577
-junctions fs_hot temp=85 vdd=1.62: droop_mv=9.6908
-junctions fs_hot temp=85 vdd=1.98: droop_mv=16.787
-power fs_hot: idd_avg=-0.00019271, vdd_avg=1.98, rx_mw=0.38157
-standby fs_hot: idd_avg=-1.4092e-09, idd_ua=0.0014092
-stability fs_hot: main_pm24_deg=88.142, main_pm6_deg=73.024, main_pm12_deg=75.301, aux_pm_deg=118.97, main_pm_deg=73.024
-startup fs_hot: iref_fast=3.3916e-06, iref_slow=3.3916e-06, iref_toggle=3.3916e-06, iref_ua=3.3916
-cycle fs_hot: pin_mv=0.911, gain_db=23.744
-model fs_hot: gain_err_db=0.0071, gain6_err_db=0.00142, gainm12_err_db=0.0004, gain_db=23.741, circuit_gain_db=23.734, f3db_mhz=26.601, circuit_f3db_mhz=26.573, f3db_err_pct=0.10499, vn_uvrms=9.8969, circuit_vn_uvrms=9.9014, vn_err_pct=0.04464
+ac fs_hot: gain_db=23.695, f3db=2.551e+07, f3db_mhz=25.511, gain6_db=6.1705, gainm12_db=-11.562, signal_at=13.759, supply_at=6.1242, supply_out_db=15.741, supply_in_db=-7.0309
+noise fs_hot: vn_uvrms=10.255, vn_ref_uvrms=10.484
+settle_steady fs_hot: error_v=0.0022218, error_mv=2.2218
+settle_ramp fs_hot: error_v=0.0022032, error_mv=2.2032
+settle_burst fs_hot: error_v=0.0022207, error_mv=2.2207, pin_v=1.0136
+droop fs_hot temp=85 vdd=1.62: out_hold=0.81164, droop_v=0.021095, droop_mv=21.096
+droop fs_hot temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.020027, droop_mv=20.027
+droop fs_hot: out_hold=0.99146, droop_v=0.020027, droop_mv=20.027
+droop_echo fs_hot temp=85 vdd=1.62: out_hold=0.81164, droop_v=0.0055322, pin_peak=0.040914, pin_mv=40.914, droop_mv=5.5323, rail_hold=0.81164, rail_droop_v=0.031977, rail_low=-0.00066981, rail_high=1.6233, rail_pin_peak=0.30475, rail_pin_mv=304.75, rail_droop_mv=31.977
+droop_echo fs_hot temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.0083714, pin_peak=0.039969, pin_mv=39.969, droop_mv=8.3714, rail_hold=0.99146, rail_droop_v=0.020343, rail_low=-0.00040682, rail_high=1.9928, rail_pin_peak=0.3096, rail_pin_mv=309.6, rail_droop_mv=20.343
+droop_burst fs_hot temp=85 vdd=1.62: out_hold=0.81347, droop_v=0.0041447, inp_at_fall=0.00011447, inp_mv=0.11447, droop_mv=4.1447
+droop_burst fs_hot temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.0090293, inp_at_fall=-4.9359e-06, inp_mv=-0.0049359, droop_mv=9.0293
+droop_skew fs_hot azload=150f temp=85 vdd=1.62: out_hold=0.81165, droop_v=0.019714, droop_mv=19.714, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2007e-05, hold_delay_ns=2.49, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.51, margin_ns=3.83
+droop_skew fs_hot azload=150f temp=85 vdd=1.98: out_hold=0.99146, droop_v=0.018, droop_mv=18, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2003e-05, aux_off=1.2005e-05, hold_delay_ns=2.31, az_fall=1.2002e-05, azb_rise=1.2003e-05, skew_ns=1.18, margin_ns=2.32
+droop_skew fs_hot azload=600f temp=85 vdd=1.62: out_hold=0.81167, droop_v=0.019544, droop_mv=19.544, tx_fall=1.2001e-05, n_open=1.2002e-05, p_open=1.2002e-05, aux_off=1.201e-05, hold_delay_ns=1.04, az_fall=1.2004e-05, azb_rise=1.2002e-05, skew_ns=2.05, margin_ns=8.18
+droop_skew fs_hot azload=600f temp=85 vdd=1.98: out_hold=0.99144, droop_v=0.018006, droop_mv=18.006, tx_fall=1.2001e-05, n_open=1.2001e-05, p_open=1.2002e-05, aux_off=1.2007e-05, hold_delay_ns=0.88, az_fall=1.2003e-05, azb_rise=1.2001e-05, skew_ns=1.45, margin_ns=5.61
+echo_m12 fs_hot: pin_v=1.0516, pin_high_v=1.0561, pin_low_v=-1.0516, out_mv=278.08, distortion_pct=0.3471
+droop_large fs_hot temp=85 vdd=1.62: hold24=0.81164, droop24_v=0.010793, pin24_v=0.62482, vgn24_low=0.23451, vgp24_high=1.5207, droop24_mv=10.793, hold6=0.81165, droop6_v=0.0049458, pin6_v=1.1434, vgn6_low=0.22013, vgp6_high=1.4524, droop6_mv=4.9458, holdm12=0.81165, droopm12_v=0.0010303, pinm12_v=1.0367, vgnm12_low=0.62094, vgpm12_high=1.0858, droopm12_mv=1.0303
+droop_large fs_hot temp=85 vdd=1.98: hold24=0.99146, droop24_v=0.018138, pin24_v=0.59381, vgn24_low=0.24523, vgp24_high=1.8499, droop24_mv=18.138, hold6=0.99145, droop6_v=0.0064381, pin6_v=1.1523, vgn6_low=0.2694, vgp6_high=1.7481, droop6_mv=6.4381, holdm12=0.99147, droopm12_v=0.0015873, pinm12_v=1.0721, vgnm12_low=0.62477, vgpm12_high=1.4519, droopm12_mv=1.5873
+supply_step fs_hot: stepped=1.065, steady=0.99626, shift_mv_per_mv=6.8726
+junctions fs_hot temp=85 vdd=1.62: droop_mv=20.546
+junctions fs_hot temp=85 vdd=1.98: droop_mv=20.108
+power fs_hot: idd_avg=-0.00018663, vdd_avg=1.98, rx_mw=0.36953
+standby fs_hot: idd_avg=-1.498e-09, idd_ua=0.001498
+stability fs_hot: main_pm24_deg=88.605, main_pm6_deg=73.562, main_pm12_deg=76.16, aux_pm_deg=117, main_pm_deg=73.562
+startup fs_hot: iref_fast=3.4946e-06, iref_slow=3.4946e-06, iref_toggle=3.4946e-06, iref_ua=3.4946
+cycle fs_hot: pin_mv=0.8994, gain_db=23.694
+model fs_hot: gain_err_db=0.0161, gain6_err_db=0.00233, gainm12_err_db=0.0002, gain_db=23.711, circuit_gain_db=23.695, f3db_mhz=25.396, circuit_f3db_mhz=25.51, f3db_err_pct=0.44649, vn_uvrms=10.251, circuit_vn_uvrms=10.256, vn_err_pct=0.047776
 ```
 
 ## Runs that failed or missed a row
 
-None.
+- fs_cold echo_m12: Second and third harmonics of out against its 5 MHz fundamental for that echo, -12 dB setting, missed on the schematic. signoff printed `row distortion_m12db, missed on the schematic: 2.26473 % (at most 1) at fs_cold`
