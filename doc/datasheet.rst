@@ -109,6 +109,10 @@ Timing rules
   vref.
 - tx must stay high for at least 3 us after the last cycle of a transmit burst at inp.
 - The gain pins must only change while tx is high or en is low.
+- At tx falling the limiter's turn-on at 24 dB leaves a short offset at inp. out moves by
+  up to 76 mV in the first microsecond of receive and is back within 10 mV of its held level
+  3 us after tx falls (droop bench at 85 C, 1.98 V, tt, ss_hot and ff_hot, six extracted
+  cells), so echoes from the first 3 us of receive carry that offset.
 - Receive may last up to 200 us after tx falls. The output then stays within 50 mV of its
   value at tx falling, at 85 C and either supply limit.
 - The aux reads az and azb at the hold gate itself and runs while either half can conduct,

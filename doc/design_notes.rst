@@ -275,7 +275,11 @@ a switched bleed channel drew about 180 fC of channel charge from inp, and 1 mV 
 16 mV at out at 24 dB, which decays only with inp's time constant of about 1 us. The bleed
 channel is now always on, the pair is 10 um wide in place of 40 um, and a dummy of one pair
 device's size on inp, driven by the complement, gives back the pair's charge. inp then holds
-1.0 mV 1 us after tx falls and the droop is back at 27 mV.
+1.0 mV 1 us after tx falls and the droop is back at 27 mV. The dummy's gate follows the pair's through an
+inverter, so the cancellation is not complete at the edge. On the six extracted cells out
+still moves by up to 76 mV in the first microsecond of receive and is back within 10 mV
+3 us after tx falls (the droop waveforms that ``make datasheet`` reruns at 85 C, 1.98 V),
+which the datasheet states as a timing rule.
 
 Distortion at -12 dB after the bias cell was drawn
 --------------------------------------------------
