@@ -18,6 +18,17 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# Generate a device once, drop the placed copy, and keep its cell
+proc device {kind args} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$kind probe {*}$args
+    set cell [instance list celldef probe]
+    select cell probe
+    delete
+    select clear
+    return $cell
+}
+
 # A generator cell is symmetric about its origin, so its origin goes to (x, y).
 proc center {name x y} {
     select cell $name

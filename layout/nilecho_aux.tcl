@@ -13,17 +13,6 @@ proc riser2 {x y1 y2} {
     rect metal2 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
 }
 
-# Generate a device once, drop the placed copy, and keep its cell
-proc device {kind args} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$kind probe {*}$args
-    set cell [instance list celldef probe]
-    select cell probe
-    delete
-    select clear
-    return $cell
-}
-
 # Centre of a device cell's diffusion, from its own shapes
 proc diffusion_centre {cell} {
     load $cell

@@ -21,17 +21,6 @@ proc via4 {x y} {
     square via4 $x $y 0.59
 }
 
-# Generate a device once, drop the placed copy, and keep its cell
-proc device {kind args} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$kind probe {*}$args
-    set cell [instance list celldef probe]
-    select cell probe
-    delete
-    select clear
-    return $cell
-}
-
 proc put {cell x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]

@@ -21,17 +21,6 @@ proc wire {layer x1 y1 x2 y2 {half 0.115}} {
     }
 }
 
-# Device cell, generated once
-proc device {kind args} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$kind probe {*}$args
-    set cell [instance list celldef probe]
-    select cell probe
-    delete
-    select clear
-    return $cell
-}
-
 # Centre of a device's diffusion or resistor body
 proc body_centre {cell} {
     load $cell
