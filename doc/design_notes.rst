@@ -256,15 +256,15 @@ The pull-downs are now 1 um long and the pull-ups 0.5 um, so the gates stay at v
 A clamped echo left charge on the transducer
 --------------------------------------------
 
-With the limiter holding, droop after the 1 V echo was still 108 mV at ff_hot. Two causes
-showed in the waveforms. The two diodes clamped at -0.70 and +0.59 V, because only one of
+With the limiter holding, droop after the 1 V echo was still 108 mV at ff_hot (the same run).
+Two causes showed in the waveforms of scratch runs of that deck. The two diodes clamped at -0.70 and +0.59 V, because only one of
 them had its body on its source, and a clamped burst leaves the transducer charged. Even
 with matched diodes the pin kept 208 mV after the echo, because the ring-down is clamped
 on one half more than the other, and Rin took 3.6 us a decade to bleed it while out sat at
 a rail. The diodes now have their bodies on their gates, in mirror image, which also lowers
 their threshold as they turn on, and an always-on channel of about 150 kOhm beside them
 brings the pin back within 10 us. Droop after the echo fell to 34 mV at ff_hot and 22 mV at
-ss_hot.
+ss_hot (``signoff sim`` of droop_large on the schematic).
 
 The limiter's turn-on moved out by 150 mV
 -----------------------------------------
@@ -292,7 +292,8 @@ place of 141 kOhm, which gives 0.46 %.
 Distortion at -12 dB at ss_hot
 ------------------------------
 
-The first whole run with the new rows gave 1.16 % of distortion at ss_hot, against 1 %. The
+The first whole ``signoff run signoff/nilecho.toml`` with the new rows (OTA, array, bias and
+vref extracted) gave 1.16 % of distortion at ss_hot, against 1 %. The
 pin itself was clean (0.09 %). The -12 dB group's switches on vgp are a transmission gate,
 which at 1.62 V and 85 C conducts less than the nfet switch on vgn, so vgp carried three
 times the error of vgn (50 against 17 mV), and the inverter's even harmonics no longer
@@ -346,10 +347,11 @@ Gate oxide stress in the input cell
 -----------------------------------
 
 The ties that hold the discharge and limiter gates on their common nodes in receive (XMdt,
-XMlt1, XMlt2) have their gates on azb, az or ga, while their sources follow inp down to
-about -0.8 V on a 1 V echo at -12 dB. Their gate oxide then sees up to 2.8 V at 1.98 V,
-more than the 1.98 V that the kit's 1.8 V devices are rated for, for the length of each
-echo's negative half. No row checks it and signoff does not check voltages across devices.
+XMlt1, XMlt2) have their gates on azb, az or ga, while their sources follow the negative
+peaks of inp on a 1 V echo at -12 dB. By that reading of the circuit, not by a run, their gate
+oxide sees vdd plus most of the echo's negative peak, well above the 1.98 V that the kit's
+1.8 V devices are rated for. No row checks it and signoff does not check voltages across
+devices.
 The kit's thick-oxide devices would remove it, but they are not among the devices that
 this design may use.
 

@@ -187,9 +187,11 @@ Review of the drawn core
 ------------------------
 
 A review of the circuit with the OTA and the array drawn, and a review of the repair plan,
-found seven more cases. The failing cases of DR18, DR20 and DR22 were run here on the
-landed tree (OTA and array extracted, ``signoff sim``) before any repair, with the figures
-given below. DR21 was not run as a separate case, because its fix was drawn in from the
+found seven more cases. The failing cases of DR20 and DR22 were run here on the landed tree
+(OTA and array extracted, ``signoff sim`` of the new echo_m12 and droop_large benches) before
+any repair, with the figures given below. DR18 was run with the noise bench's new
+vref-referred figure on the schematic at tt, and vref's own noise on the vref cell alone
+(schematic, at the five corners). DR21 was not run as a separate case, because its fix was drawn in from the
 start. DR19 and DR24 belong to the whole-block layout, which is the next piece of work and
 stands in ``signoff/pending``.
 
