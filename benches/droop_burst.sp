@@ -31,7 +31,7 @@ save out inp
 tran 2n 216u 0 50n
 meas tran out_hold find v(out) at=14.9u
 let shift = abs(v(out) - out_hold)
-meas tran droop_v max shift from=16u to=215u
+meas tran droop_v max shift from=15u to=215u
 meas tran inp_at_fall find v(inp) at=14.9u
 let inp_mv = inp_at_fall * 1e3
 echo "inp_mv = $&inp_mv"

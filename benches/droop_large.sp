@@ -38,6 +38,13 @@ meas tran vgp24_high max xdut.vgp from=20u to=23u
 let droop24_mv = droop24_v * 1e3
 echo "droop24_mv = $&droop24_mv"
 
+* RECOVERY AT 24 DB
+* From the echo's end at 22 us to the last time out leaves a 20 mV band around its held
+* level. The echo saturates out, so a crossing always exists and a failed search fails.
+meas tran back24 when shift = 0.02 fall=last from=22u to=212u
+let recovery24_us = (back24 - 22e-6) * 1e6
+echo "recovery24_us = $&recovery24_us"
+
 * 6 DB
 alter vg1 dc = 0
 tran 2n 212u 0 50n

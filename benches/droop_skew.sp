@@ -34,7 +34,7 @@ save out vdd tx xdut.az xdut.azb xdut.vgp xdut.xaux.closed
 tran 2n 212u 0 50n
 meas tran out_hold find v(out) at=11.9u
 let shift = abs(v(out) - out_hold)
-meas tran droop_v max shift from=13u to=212u
+meas tran droop_v max shift from=12u to=212u
 let droop_mv = droop_v * 1e3
 echo "droop_mv = $&droop_mv"
 

@@ -24,7 +24,7 @@ Xaux out vref azo vbaux az azb pdb vdd 0 nilecho_aux
 * OUTPUT IMPEDANCE PROBE
 Iprobe 0 vref dc 0 ac 1
 
-Xdut vref pd pdb vdd_cell 0 nilecho_vref
+Xdut vref pd vdd_cell 0 nilecho_vref
 
 .control
 op

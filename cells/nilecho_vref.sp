@@ -1,4 +1,4 @@
-.subckt nilecho_vref vref pd pdb vdd vss
+.subckt nilecho_vref vref pd vdd vss
 
 * DIVIDER
 * wide for a small drop, long for a small leak at ff_hot

@@ -346,14 +346,11 @@ current there. A test holds the bench's copy to the cell's size.
 Gate oxide stress in the input cell
 -----------------------------------
 
-The ties that hold the discharge and limiter gates on their common nodes in receive (XMdt,
-XMlt1, XMlt2) have their gates on azb, az or ga, while their sources follow the negative
-peaks of inp on a 1 V echo at -12 dB. By that reading of the circuit, not by a run, their gate
-oxide sees vdd plus most of the echo's negative peak, well above the 1.98 V that the kit's
-1.8 V devices are rated for. No row checks it and signoff does not check voltages across
-devices.
-The kit's thick-oxide devices would remove it, but they are not among the devices that
-this design may use.
+The ties that held the discharge and limiter gates on their common nodes in receive (XMdt,
+XMlt1, XMlt2) had their gates on azb, az or ga, while their sources follow the negative
+peaks of inp on a 1 V echo at -12 dB, and the limiter pair's gate sat on vdd while the clamp
+held the pin 0.55 V below vss. The review's scan found 15 devices above 2.1 V (DR25). The
+input cell was redesigned around it, as the next note says.
 
 Distortion at -12 dB at the fs, 0 C crossing
 --------------------------------------------
@@ -365,3 +362,146 @@ crossing the slow pfets and the low supply leave the vgp-side group B transmissi
 weaker than the nfet switch on vgn. On the schematic a 20 um inner nfet on vgp gave 2.07 %
 and a 40 um one 1.69 %, so a resize does not reach 1 %. The case stands in
 ``signoff/pending``. The five locked corners hold it to 0.73 % at worst.
+
+No well diodes in the vref cell
+-------------------------------
+
+DR28 gives every isolated p-well its junction to the deep n-well in both netlists. In the vref
+cell these are XMshift's well on mid (26.9 um2, 21.5 um of edge) and XMfol's well on follower
+(151.3 um2, 58.1 um), measured on the GDS as deep n-well less n-well. The deep n-well and its
+ring are tied to vdd by the n-well tap under the vdd bus. Neither netlist carries the two
+junctions yet, for two reasons.
+
+- sky130_fd_pr__diode_pw2nd_05v5 is the junction of n+ diffusion to p-well. The kit models the
+  p-well to deep n-well junction as sky130_fd_pr__model__parasitic__diode_pw2dn, with about a
+  third of the area capacitance (0.38 against 1.35 fF/um2 at tt) and 1/190 of the saturation
+  current per area. Magic's sky130A tech extracts neither from a p-well over deep n-well. It
+  writes a pw2nd diode only for n+ diffusion drawn as a diode. With the two pw2dn diodes in the
+  schematic alone, ``signoff extract`` fails LVS (0 in the layout, 2 in the schematic).
+- In the combined models that signoff simulates with, both diodes have a series resistance of
+  900e-12 ohm (981e-12 for pw2nd) divided by the area in um2, 6e-12 to 3e-11 ohm here. ngspice
+  then misses the current at the diode's node by microamps. A deck of 100 kOhm from 1 V into a
+  reverse-biased 26.9 um2 diode on 2 V gives 0.655 V at the node with either model, and 1.000 V
+  once the series resistance is 33 ohm. With the two pw2dn diodes in the vref schematic, vref
+  read 195 mV low at ff_hot and the noise analysis gave NaN.
+
+The junctions themselves are harmless here. A copy of the pw2dn model without its series
+resistance, on the schematic, moved vref_noise by 0.12 uV at ff_hot and 0.17 uV at ss_cold and
+vref_settle by under 4 ns.
+
+The input cell, second version
+------------------------------
+
+Counted from tx falling, the droop bench gave 75.9 mV at ff_hot, 85 C, 1.98 V on the landed
+tree with six extracted cells (DR26). The limiter pair took its channel charge from inp as it
+turned on at tx falling, while the held gates were already open. The second version of
+nilecho_input turns the release into two steps. At tx falling the limiter turns on, at every
+gain, with its clamp node shorted to vss, so the pin is held through about 1.4 kOhm. The
+control opens the reset and hold gates from txd, which the cell makes from tx by holding
+back its falling edge through a 40 um pull-up into a MOS capacitor, 0.1 to 0.4 us over the
+corners. At 6 and -12 dB the pair turns off again at txd. Every gate that faces a node
+beyond the rails is driven from vref, or sits behind a pfet whose gate is on vss (DR25).
+These steps failed on the way, each on the schematic with ``signoff sim``.
+
+- Limiter and discharge gates left floating on their own gate capacitance after being set
+  drifted in receive. What the off pull-up leaked reached disg and the isolated well, the pair
+  conducted, and out moved 833 mV over 200 us at tt, 85 C, 1.98 V. Every gate now has a static
+  driver, and the intermediate node of each protected pull-up is drained to vss while it is off.
+- sky130_fd_pr__diode_pw2nd_05v5 on the wells dis and lim (DR28) made every transient of the
+  whole LNA drift by tens to hundreds of mV, and .noise gave NaN. The kit's diode carries a
+  series resistance of about 1e-11 Ohm, and ngspice then misses the current at a floating
+  node by microamps. The diodes are out of the schematic, and DR28 stands in
+  ``signoff/pending``.
+- A switch from lim to vss, on between tx and txd falling, conducted once a -12 dB echo took
+  lim below vss, and the pin's negative half fell to 0.92 V (echo_pin_m12db). lim now returns
+  through the limiter pair itself, which is on at every gain in that window.
+- The positive clamp, a pfet with its n-well on vdd, clamped at 0.78 V against -0.50 V, and a
+  1 V echo at 24 dB left 0.3 V on the transducer. Its n-well now sits on its own gate, the
+  mirror image of XMcn, and both halves clamp at about 0.52 V.
+- Capacitors from inp to the wells, meant to make dis and lim follow the echo, forward-biased
+  the wells to vss on the positive peaks (input_blocking 3.1 uA at ff_hot). They are out.
+- Without the always-on bleed (DR29) an echo still leaves about 0.2 V on the transducer,
+  which Rin bleeds off with a time constant of 3.6 us, and droop_large_24db read 133 mV. A
+  linear bleed fast enough breaks the 0.3 pA/rtHz budget at any size, because the time
+  constant of the pin's 12 pF is at least 4kT*C/i^2, 2.6 us. The recovery switch XMrec now
+  shorts the clamp node for a few microseconds after the last clamped peak, and is off at
+  small signals. Its first sense device left busyb at 0.57 V at tt, 1.98 V, which did not trip
+  the inverter, so the sense is 2.5 times wider and the pull-up twice as long.
+- XMlp's gate and well (about 150 fF) falling at tx falling kicked inp by 12 mV before the
+  pair held it, and out moved 51 mV in transmit. lpg's pull-down is now starved to 50 to
+  200 ns.
+- With its gate on vref while off, XMlp held 2.21 V of oxide at 6 dB, ff_hot (stress bench),
+  because the pin swings 1.22 V either way there and in the burst. A single device on the pin
+  with a fixed off-gate would need that gate between 0.85 and 0.88 V at 1.98 V, which no
+  level of the block guarantees. A limiter gate bootstrapped on lim (charged to vref between
+  tx and txd falling, then floating) kept every oxide under 2.1 V, but its tie lost the
+  charge on the first clamped peak below vss and the pin reached 1.21 V at ss_hot, 1.62 V.
+  XMlp now has its gate on vss for good, and the switch XMlq in its drain opens it while the
+  limiter is off. The stress bench then gave 2.08 V at ff_hot on the schematic.
+
+Drawing the input cell's second version
+---------------------------------------
+
+These failures came up while drawing the cell, each caught by Magic's full DRC or by
+``signoff extract``.
+
+- Every p-tap of the isolated p-wells came out as an n-tap (diff/tap.10). The deep n-well's
+  ring was painted as one n-well rectangle after the taps, which turns p-tap under it into
+  n-tap, and erasing the n-well over the p-wells does not turn it back. The wells are now
+  drawn before any tap.
+- XMlq and XCslow, in the gap between XMlp's well and the deep n-well, lay more than 15 um
+  from a substrate tap (LU.2). A p-tap strip between XCslow and XCb now ties the gap to vss.
+- LVS found tx shorted to slow at XMrp, where the track of one ran over the other's riser,
+  and disg shorted to dtg, where the discharge pair's two gate drops crossed on metal2. The
+  slow track now ends before the tx riser, and dtg rises right of disg.
+
+Plate guards and the -12 dB distortion at ss_cold
+-------------------------------------------------
+
+DR25 puts an nfet with its gate on vdd between each vgp-side plate and its outer nfet. With
+each guard the size of the nfet behind it, ``signoff sim`` of echo_m12 on the extracted
+array, with the other leaves as committed, gave 1.30 % of distortion at ss_cold against
+0.44 % before. At ss_cold vgp sits at 0.74 V, where the pfets of the group B tee barely
+conduct and its nfets carry most of the -12 dB current, so a guard in series doubled the
+resistance of the half that mattered. A wider guard is no cure either. At ss_hot vgp sits at
+0.94 V, the guard runs near its threshold, and the charge in its channel moves with the
+signal on nbp. The same deck on drawn guards, and on copies of the extracted netlist with the
+group B guard scaled, gave these figures, with group A's guard at 4 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group B guard
+     - ss_cold
+     - ss_hot
+   * - none
+     - 0.44 %
+     - 0.73 %
+   * - 40 um
+     - 1.30 %
+     - 0.74 %
+   * - 80 um
+     - 0.73 %
+     - 0.75 %
+   * - 160 um
+     - 0.58 %
+     - 0.76 %
+   * - 80 um, with XMGBPN1 also at 80 um
+     - 0.32 %
+     - 0.74 %
+
+The guards are now twice the nfets they protect, 80 um on nbp and 8 um on nap, which gives
+0.70 % at ss_cold and 0.75 % at ss_hot. A wider XMGBPN1 would do better, but gb would then
+drive 140 um of gate against the 100 um that flow/constraint.sdc loads it with. Note that a
+guard is on while its plate is dropped, so its channel loads out through the plate. At ss_hot
+the 24 dB bandwidth fell from 22.6 to 19.5 MHz.
+
+Guard nodes above their plate in a coarse transient
+---------------------------------------------------
+
+A copy of the droop_large deck that writes every node of the array, run at ff_hot with a
+maximum step of 5 ns, gave 2.27 V from gate to drain on XMGBPN1 for microseconds after the
+1 V echo at 24 dB, more than without the guard. spb had risen 0.2 V above nbp on an edge of
+out of about 0.2 V/ns, and once the guard is off nothing pulls it back. The same deck with
+0.5 ns steps keeps spb at 1.57 V, and no outer nfet holds more than 1.71 V. Stress figures on
+the nodes between a guard and its outer nfet need steps well under a nanosecond.

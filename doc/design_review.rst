@@ -257,3 +257,67 @@ pin between 0.55 and 0.6 V, which keeps vgn above 0.2 V and vgp at least 0.17 V 
 (``signoff sim`` of droop_large on the schematic). The discharge, the limiter and
 its gate drive all sit in three isolated p-wells, so no junction that follows inp can
 forward-bias to the substrate. The design notes give the three steps it took to get there.
+
+Review of the six drawn leaves
+------------------------------
+
+A review of the landed input cell, limiter and filtered vref found five more cases. DR26's
+failing case was run here first, with the droop bench counted from tx falling on the landed
+tree (six extracted cells), and gave 75.9 mV at ff_hot, 85 C, 1.98 V. The others were taken
+from the review's own runs. The fixes changed nilecho_input throughout, gave the control its
+release from the input cell's txd, and put protective nfets on the vgp-side plates of the
+array. The design notes give the steps that failed on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - A 1 V echo at 6 or -12 dB held 3.0 V across the limiter dummy's oxide and 2.6 to 2.8 V
+       across the ties, pull-ups and bleed of the input cell, and the limiter pair held 2.5 V
+       at 24 dB. The vgp-side outer nfets of the array held 2.2 V while a dropped plate rode
+       above vdd. 15 devices were above 2.1 V for 20 ns.
+     - serious
+     - Every gate that faces inp, a well or a node below vss is driven from vref, or sits
+       behind a pfet whose gate is on vss. The limiter pair's gate is on vref when on, ties on
+       vref hold the pair gates to their wells when off, the dummy and the bleed are gone,
+       and an nfet with its gate on vdd stands on the plate side of each vgp-side outer nfet.
+     - oxide_stress at every corner, from the stress bench over a burst and a 1 V echo at
+       each gain
+   * - DR26
+     - The droop rows started 1 us (droop_burst 4 us) after tx falling. Counted from tx
+       falling, out moved 75.9 mV, because the limiter's turn-on drew charge from the pin
+       after the held gates had opened.
+     - serious
+     - Every droop bench counts from tx falling. The control opens the held gates from txd,
+       tx delayed by 0.1 to 0.4 us in the input cell by structure (a long pull-up into a MOS
+       capacitor). In between, the limiter is on at every gain with its clamp node on vss,
+       so the pin is held while the reset and hold gates are still closed. The datasheet's
+       rule for the first microseconds of receive is gone.
+     - droop, droop_burst, droop_skew, droop_mismatch, droop_junctions, from tx falling
+   * - DR27
+     - -12 dB distortion of 2.26 % at the crossed corner fs, 0 C, 1.62 V. The cause is the
+       series resistance of both halves' group B tees, not the vgp switch alone.
+     - moderate
+     - Not done here. The fix, switches of lower resistance on both halves without more
+       diffusion on the held nodes, belongs to the array's redraw.
+     - the pending item crossed_distortion_fs_cold
+   * - DR28
+     - The isolated p-wells carry no junction to their deep n-well in either netlist.
+     - moderate
+     - Not done. Magic writes no device for a p-well over deep n-well, and both kit diodes for
+       that junction carry a series resistance of about 1e-11 Ohm, with which ngspice misses
+       the current of a floating well by microamps. See the design notes.
+     - the pending item well_junctions
+   * - DR29
+     - The always-on bleed of about 150 kOhm doubled the input cell's noise current at inp.
+     - moderate
+     - The bleed is gone. After an echo that the limiter clamps, XMrec shorts the clamp node
+       for a few microseconds, and it is off at small signals.
+     - input_noise on the input cell alone, at most 0.3 pA/rtHz at each of its corners, and
+       droop_large_24db with recovery_24db printed

@@ -291,12 +291,9 @@ via2 $top_x $sw_cy
 via1 $top_x $sw_cy
 
 # PORTS
-# pdb reaches no device in this cell, so its label sits on a pad of its own.
 rect metal1 39.5 21.03 40.5 21.26
-rect metal1 39.5 34.5 40.5 35.5
 pin vref metal1 40.0 21.145
 pin pd metal1 [expr {$sw_x0 + 1.6}] $sw_pad_y
-pin pdb metal1 40.0 35.0
 pin vdd metal1 10.0 $bus_y
 pin vss metal1 10.0 0.085
 select top cell

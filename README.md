@@ -5,19 +5,20 @@ SKY130. It gives 24 dB at 5 MHz from the transducer electrode, with at most 12 u
 input noise from 2.5 to 7.5 MHz, in under 0.5 mW (see the results below). An inverter OTA
 with split-capacitor feedback runs on charge held on its two gates, and an auxiliary OTA
 auto-zeroes it during every transmit. The gain steps are 24, 6 and -12 dB. An input cell
-limits the pin at 24 dB, so a near-field echo of 1 V leaves the held bias in place.
+limits the pin at 24 dB, so a near-field echo of 1 V leaves the held bias in place, and
+delays the release of the held gates until the limiter holds the pin.
 
 ```
  inp ──┬─ Ci/2 ─► vgn ◄─ Cf/2 (base, A, B) ─┐     nilecho_fbarray
        ├─ Ci/2 ─► vgp ◄─ Cf/2 (base, A, B) ─┤
       nilecho_input                         │
-      (Rin, discharge, limiter)             │
+      (Rin, discharge, limiter, txd)        │
              vgn, vgp ──► nilecho_ota ──► out ┴──► out (0.5 pF)
              reset gate:  vgn ◄─► vbn     hold gate: vgp ◄─► azo
  nilecho_aux   NMOS-pair OTA, (out - vref) ► azo, on while the hold gate is closed
  nilecho_bias  beta multiplier with start-up ► vbn replica line, vcn, vcp, vbaux
  nilecho_vref  res_high_po divider ► source follower ► RC filter ► vref
- nilecho_ctrl  en, tx, gain[1:0] ► switch phases (sky130_fd_sc_hd cells)
+ nilecho_ctrl  en, txd, gain[1:0] ► switch phases (sky130_fd_sc_hd cells)
 ```
 
 The block's pins, modes, timing rules, supply requirement and electrical characteristics are
