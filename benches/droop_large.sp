@@ -39,10 +39,11 @@ let droop24_mv = droop24_v * 1e3
 echo "droop24_mv = $&droop24_mv"
 
 * RECOVERY AT 24 DB
-* From the echo's end at 22 us to the last time out leaves a 20 mV band around its held
-* level. The echo saturates out, so a crossing always exists and a failed search fails.
-meas tran back24 when shift = 0.02 fall=last from=22u to=212u
-let recovery24_us = (back24 - 22e-6) * 1e6
+* From the echo's end at 22 us to the last time out is outside a 20 mV band around its
+* held level. The echo saturates out, so a band never left after 22 us gives a negative
+* figure, which fails.
+let outside = time * (shift gt 0.02)
+let recovery24_us = (vecmax(outside) - 22e-6) * 1e6
 echo "recovery24_us = $&recovery24_us"
 
 * 6 DB

@@ -139,7 +139,8 @@ every electrical characteristic in this datasheet to hold.
 - From tx falling to the end of receive, vdd must not step or drift by more than 1 mV. At the
   worst output shift of 7.5 mV per mV, that adds at most 7.5 mV to the droop. The worst droop
   of any run, 41.5 mV after a rail-to-rail echo at ss with low passives, 85 C, 1.62 V in
-  ``make crossed`` (six extracted cells), then stays under 50 mV.
+  ``make crossed`` (six extracted cells, with the first version of the input cell), then
+  stays under 50 mV.
 - Supply ripple from 2.5 to 7.5 MHz must stay under 12 uVrms. Referred to the input at -6 dB
   it then adds at most 6 uVrms, which keeps the total input noise under 12 uVrms.
 

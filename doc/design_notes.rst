@@ -505,3 +505,21 @@ maximum step of 5 ns, gave 2.27 V from gate to drain on XMGBPN1 for microseconds
 out of about 0.2 V/ns, and once the guard is off nothing pulls it back. The same deck with
 0.5 ns steps keeps spb at 1.57 V, and no outer nfet holds more than 1.71 V. Stress figures on
 the nodes between a guard and its outer nfet need steps well under a nanosecond.
+
+The oxide stress bench
+----------------------
+
+benches/stress.py reads the netlist that signoff simulates, walks it from nilecho_lna down
+to every 1.8 V device of the six analog leaves, and saves each terminal's node through a
+0.9 V burst in transmit, a 1 V open-circuit echo in receive and a second transmit, once at
+each gain. A voltage counts as far as it is held for 20 ns. Its first version ran 52 us at a
+2 ns step and took up to 30 minutes a corner on the schematic. It now runs 27 us at a 4 ns
+step, about 7 minutes at ff_hot on the extracted cells, with the same figure, 2.097 V against
+2.1 V (``signoff sim`` of the stress bench at ff_hot). That worst case is the txd inverter at
+the second tx falling: the 20 um pull-up's gate edge takes the capacitor node slow about
+0.1 V below vss while txd is still high. Driving that pull-up's gate from vss, with the
+pull-down sized to win in transmit, would remove it, but needs its gate rerouted in the
+layout, which was not done here. On a half-edited tree one run at tt also saw the aux's
+nand node, between two series nfets that are both off in transmit, rise to 2.85 V at the
+second tx rising. The same aux netlist did not repeat it, and it stands in
+``signoff/pending``.

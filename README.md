@@ -112,10 +112,15 @@ droop_junctions reruns droop with each junction counted once. That item stands i
 `signoff/pending` with its reason. Each row's bench, corners and wording are in
 `signoff/nilecho.limits.toml` and the configurations beside it.
 
-Every bench also ran once at eight crossed corners with `make crossed` on the six extracted
-cells, and its generated table is in `doc/crossed_corners.md`. Every row held there except
-the -12 dB echo's distortion at fs, 0 C, 1.62 V (2.26 % against 1 %), which stands in
-`signoff/pending` with its cause.
+The table in `doc/crossed_corners.md` comes from `make crossed` on the six extracted cells
+with the first version of the input cell, before the release delay, the recovery switch and
+the oxide-stress changes, and was not rerun since. Every row held there except the -12 dB
+echo's distortion at fs, 0 C, 1.62 V (2.26 % against 1 %), which stands in `signoff/pending`
+with its cause.
+
+The kit's diodes for an isolated p-well's junction to its deep n-well can be neither
+extracted by Magic nor simulated by ngspice on a floating well, so no netlist carries those
+junctions. That item stands in `signoff/pending` with its reason.
 
 ## Use
 
