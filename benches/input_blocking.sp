@@ -2,26 +2,24 @@ Nilecho input_blocking: current beyond Rin that the cell draws from a 1 V echo w
 
 * SUPPLY AND CONTROLS
 * Receive at -12 dB, so the limiter's gates and the discharge pair's gates are
-* both tied to their wells.
+* both on their common nodes.
 Vdd vdd 0 {vdd}
-Vtx tx 0 0
-Vtxd txd 0 0
+Vaz az 0 0
+Vazb azb 0 {vdd}
 Vga ga 0 {vdd}
-Vgab gab 0 0
-Vref vref 0 {vdd / 2}
 
 * ECHO SOURCE
 * The transducer's 2 kOhm, and a 0 V source that reads the pin current
-Vs src 0 dc 0.5 sin(0 1.1 5meg 0)
+Vs src 0 dc 1.1 sin(0 1.1 5meg 0)
 Rs src sense 2k
 Vsense sense inp 0
 
-Xdut inp tx txd ga gab vref vdd 0 nilecho_input
+Xdut inp az azb ga vdd 0 nilecho_input
 
 .control
 * RIN FROM A DC POINT
-* At 0.5 V nothing but Rin conducts. The disabled limiter's pfet starts to
-* conduct near the echo's positive peak, so Rin is not taken there.
+* At the echo's positive peak nothing but Rin conducts, so the same level gives
+* Rin with its own voltage coefficient.
 op
 let rin = v(inp) / i(vsense)
 let rin_kohm = rin / 1e3

@@ -3,11 +3,9 @@ Nilecho input_noise: noise current that the input cell puts into the pin, limite
 * SUPPLY AND CONTROLS
 * Receive at 24 dB, so the limiter is on and its pair joins the clamp to the pin.
 Vdd vdd 0 {vdd}
-Vtx tx 0 0
-Vtxd txd 0 0
+Vaz az 0 0
+Vazb azb 0 {vdd}
 Vga ga 0 0
-Vgab gab 0 {vdd}
-Vref vref 0 {vdd / 2}
 
 * PIN
 * Held at vss through a 0 V source whose current a 1 Ohm transresistance reads out,
@@ -20,7 +18,7 @@ Rload read 0 1meg noisy=0
 Vref_input dummy 0 dc 0 ac 1
 Rdummy dummy 0 1k noisy=0
 
-Xdut inp tx txd ga gab vref vdd 0 nilecho_input
+Xdut inp az azb ga vdd 0 nilecho_input
 
 .control
 noise v(read) Vref_input dec 50 1meg 20meg

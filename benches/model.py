@@ -237,15 +237,12 @@ def measure(out, inp, setting, bandwidth=False):
     return "\n".join(lines) + "\n"
 
 
-# The spectrum is integrated in the deck rather than read from inoise_total, because
-# with the well diodes in the netlist ngspice's inoise_total comes out NaN while the
-# spectrum itself is finite.
 def noise_lines(out, name, sweep=NOISE_SWEEP):
     return (f"noise v({out}) vs {sweep}\n"
             "setplot previous\n"
             f"wrdata {name} inoise_spectrum\n"
-            "let power = integ(inoise_spectrum * inoise_spectrum)\n"
-            "let vn_uvrms = sqrt(power[length(power) - 1]) * 1e6\n"
+            "setplot next\n"
+            "let vn_uvrms = inoise_total * 1e6\n"
             'echo "result vn_uvrms = $&vn_uvrms"\n')
 
 

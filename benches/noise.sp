@@ -42,21 +42,16 @@ alter vgp dc = $&vgp_held
 alter rgn = 1
 alter rgp = 1
 alter vtx dc = 0
-* The spectrum is integrated here rather than read from inoise_total, because with
-* the well diodes in the netlist ngspice's inoise_total comes out NaN while the
-* spectrum itself is finite.
 noise v(out) vs lin 201 2.5meg 7.5meg
-setplot noise1
-let power = integ(inoise_spectrum * inoise_spectrum)
-let vn_uvrms = sqrt(power[length(power) - 1]) * 1e6
+setplot noise2
+let vn_uvrms = inoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
 
 * OUT READ AGAINST VREF
 setplot const
 noise v(out, vref) vs lin 201 2.5meg 7.5meg
-setplot noise3
-let power = integ(inoise_spectrum * inoise_spectrum)
-let vn_ref_uvrms = sqrt(power[length(power) - 1]) * 1e6
+setplot noise4
+let vn_ref_uvrms = inoise_total * 1e6
 echo "vn_ref_uvrms = $&vn_ref_uvrms"
 .endc
 .end

@@ -19,10 +19,10 @@ Xtd src inp bench_transducer
 CL out 0 0.5p
 
 * LEAVES, WIRED AS IN NILECHO_LNA WITH TWO BREAKS
-Xctrl en txd gain1 gain0 az azb ga gab gb gbb pd pdb vdd 0 nilecho_ctrl
+Xctrl en tx gain1 gain0 az azb ga gab gb gbb pd pdb vdd 0 nilecho_ctrl
 Xbias vbn vcn vcp vbaux pd pdb vdd 0 nilecho_bias
 Xvref vref pd vdd 0 nilecho_vref
-Xin inp tx txd ga gab vref vdd 0 nilecho_input
+Xin inp az azb ga vdd 0 nilecho_input
 Xfb inp vgn vgp out vbn vref az azb ga gab gb gbb vdd 0 nilecho_fbarray
 Xota vgn vgp ota_out vcn vcp vbn hold_in az azb vdd 0 nilecho_ota
 Xaux out vref aux_out vbaux az azb pdb vdd 0 nilecho_aux

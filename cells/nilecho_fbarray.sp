@@ -34,18 +34,12 @@ XCap nap out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=7 $ group A
 XCbp nbp out sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 m=56 $ group B
 * Tees again. The middle node sits on vref, so neither half of the inner gate
 * turns on while the dropped plates swing above vdd.
-* A rail-to-rail echo at 6 or 24 dB takes a dropped plate 0.4 V above vdd, while
-* the outer nfets' gates sit on vss. An nfet with its gate on vdd stands between the
-* plate and each outer nfet, so the outer nfet's drain stays about a threshold below
-* vdd. The plate stays above vss, so the outer pfets need no such guard.
-XMGAPN0 nap vdd spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the outer nfet, as on nbp
-XMGAPN1 spa ga mpa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ transmission gates, two in series, vgp up to 1.45 V
+XMGAPN1 nap ga mpa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ transmission gates, two in series, vgp up to 1.45 V
 XMGAPP1 nap gab mpa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ pfet at twice the width for equal drive
 XMGAPN2 vgp ga mpa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMGAPP2 mpa gab vgp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 XMSAP mpa gab vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the middle node only
-XMGBPN0 nbp vdd spb vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=14.5 as=11.6 pd=103 ps=82 $ twice the outer nfet, the least -12 dB distortion over ss_cold and ss_hot
-XMGBPN1 spb gb mpb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56 $ 750 Ohm for the pair with the pfets
+XMGBPN1 nbp gb mpb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=47 ps=56 $ 750 Ohm for the pair with the pfets
 * At ss_hot the vgp half's transmission gate conducted less than the nfet on vgn, the
 * two halves' errors at -12 dB differed threefold and the OTA's even harmonics no longer
 * cancelled (1.16 % at the pin's 1 V echo). The outer pfet is twice as wide as the nfet.
@@ -59,14 +53,12 @@ XMGBPP2 mpb gbb vgp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 
 * A rail-to-rail echo takes the dropped plate 0.4 V above vdd, and the outer pfet then
 * drives mpb. The holder keeps mpb under vdd, or the inner pfet turns on into vgp.
 XMSBP mpb gbb vref vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-XMTAPN0 nap vdd stap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the outer nfet's width, so the tee's nfet half keeps most of its drive in transmit
-XMTAPN1 stap az mtap vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ transmit tee, middle node on vref in receive
+XMTAPN1 nap az mtap vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ transmit tee, middle node on vref in receive
 XMTAPP1 nap azb mtap vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTAPN2 mtap az vgp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTAPP2 mtap azb vgp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSTAP mtap azb vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMTBPN0 nbp vdd stbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the outer nfet's width, as on nap
-XMTBPN1 stbp az mtbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmit tee
+XMTBPN1 nbp az mtbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmit tee
 XMTBPP1 nbp azb mtbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTBPN2 mtbp az vgp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half width as on vgn
 XMTBPP2 mtbp azb vgp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

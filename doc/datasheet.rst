@@ -16,14 +16,14 @@ Block diagram
     inp ──┬── Ci/2 ──► vgn ◄── Cf/2 (base, A, B) ──┐   nilecho_fbarray
           ├── Ci/2 ──► vgp ◄── Cf/2 (base, A, B) ──┤
          nilecho_input                             │
-         (Rin, discharge, limiter, txd)            │
+         (Rin, discharge, limiter)                 │
                   vgn, vgp ──► nilecho_ota ──► out ┴──► out (0.5 pF)
                   reset gate: vgn ◄─► vbn      hold gate: vgp ◄─► azo
 
     nilecho_aux    NMOS-pair OTA, (out - vref) ► azo, runs while the hold gate is closed
     nilecho_bias   beta multiplier with start-up ► vbn replica line, vcn, vcp, vbaux
     nilecho_vref   res_high_po divider ► source follower ► RC filter ► vref
-    nilecho_ctrl   en, txd, gain[1:0] ► switch phases, sky130_fd_sc_hd cells
+    nilecho_ctrl   en, tx, gain[1:0] ► switch phases, sky130_fd_sc_hd cells
 
 The input capacitor Ci and the feedback capacitor Cf are each split into two halves, one on
 the NMOS gate (vgn) and one on the PMOS gate (vgp) of the OTA, so both transconductances act
@@ -35,18 +35,9 @@ The input cell holds inp at vss through Rin (300 kOhm), discharges it through 20
 transmit, and limits it in receive at 24 dB, where out saturates first. Without the limiter,
 an echo that saturates out moves vgn and vgp with the pin, and a near-field echo of 1 V
 would throw the held bias to a rail for the rest of the receive. The limiter holds the pin
-near 0.52 V either side of vss and is silent for echoes in the linear range. After an echo
-that it clamps, a recovery switch shorts its clamp node for a few microseconds, so the charge
-left on the transducer does not hold out at a rail. The anti-series pairs of the discharge
-and the limiter sit in isolated p-wells, so a 1 V echo of either polarity at -12 dB or a
-0.9 V burst in transmit forward-biases no junction to the substrate and reaches the pin
-whole. Every gate that faces inp or a well is driven from vref or sits behind a pfet with
-its gate on vss, so no device's oxide holds more than 2.1 V through the largest echo.
-
-The input cell also makes txd, tx with its falling edge held back by 0.1 to 0.4 us, and the
-control opens the reset and hold gates from txd. Between tx and txd falling the limiter is on
-at every gain with its clamp node on vss, so the pin is held while the held gates are still
-closed and the limiter's own turn-on never reaches them.
+near 0.55 V and is silent for echoes in the linear range. Every device that inp or the
+discharge node reaches sits in an isolated p-well, so a 1 V echo of either polarity at
+-12 dB or a 0.9 V burst in transmit forward-biases no junction and reaches the pin whole.
 
 Pins
 ----
@@ -101,10 +92,9 @@ Modes
    * - 1
      - 0
      - receive
-     - the reset and hold gates open at txd falling, 0.1 to 0.4 us after tx, the OTA runs
-       on the held charge at the selected gain,
+     - the reset and hold gates open, the OTA runs on the held charge at the selected gain,
        and the aux turns off once both halves of the hold gate are open, with azo pulled to
-       vdd. At 24 dB the limiter holds inp within about 0.52 V, and at 6 and -12 dB it is
+       vdd. At 24 dB the limiter holds inp within about 0.55 V, and at 6 and -12 dB it is
        off
    * - 0
      - x
@@ -119,10 +109,12 @@ Timing rules
   vref.
 - tx must stay high for at least 3 us after the last cycle of a transmit burst at inp.
 - The gain pins must only change while tx is high or en is low.
-- Echoes that reach inp before txd falls, 0.1 to 0.4 us after tx falls, are not amplified,
-  because the pin is held at vss through the limiter until then.
-- Receive may last up to 200 us after tx falls. The output then stays within 50 mV of its
-  value at tx falling, at 85 C and either supply limit.
+- Counted from tx falling, as the specification words droop, out moves by up to 75.9 mV in
+  the first microsecond of receive at 24 dB (droop bench at ff_hot, 85 C, 1.98 V, six
+  extracted cells), because the limiter's turn-on at tx falling takes charge from inp. The
+  droop row is not met and stands in ``signoff/pending``.
+- Receive may last up to 200 us after tx falls. Apart from that first microsecond, the output
+  then stays within 50 mV of its value at tx falling, at 85 C and either supply limit.
 - The aux reads az and azb at the hold gate itself and runs while either half can conduct,
   so its release follows the hold gate by structure. The routed control keeps az falling and
   azb rising within 0.5 ns of each other at its slow and fast corners (aux_release_order),
@@ -139,8 +131,7 @@ every electrical characteristic in this datasheet to hold.
 - From tx falling to the end of receive, vdd must not step or drift by more than 1 mV. At the
   worst output shift of 7.5 mV per mV, that adds at most 7.5 mV to the droop. The worst droop
   of any run, 41.5 mV after a rail-to-rail echo at ss with low passives, 85 C, 1.62 V in
-  ``make crossed`` (six extracted cells, with the first version of the input cell), then
-  stays under 50 mV.
+  ``make crossed`` (six extracted cells), then stays under 50 mV.
 - Supply ripple from 2.5 to 7.5 MHz must stay under 12 uVrms. Referred to the input at -6 dB
   it then adds at most 6 uVrms, which keeps the total input noise under 12 uVrms.
 

@@ -523,3 +523,25 @@ layout, which was not done here. On a half-edited tree one run at tt also saw th
 nand node, between two series nfets that are both off in transmit, rise to 2.85 V at the
 second tx rising. The same aux netlist did not repeat it, and it stands in
 ``signoff/pending``.
+
+Why the second input cell is not in this revision
+-------------------------------------------------
+
+``bash .ci/run`` on a clean clone of commit d4832de, with the second input cell and the
+array's protective nfets drawn and extracted, met droop (counted from tx falling), oxide
+stress at three corners and the input cell's noise current, and failed four rows.
+
+- droop_rail read 241.8 mV at tt, 85 C, 1.62 V (four of six runs over 50 mV). With its well
+  on vss, XMlp clamps near 0.3 V at 85 C against 0.55 V below vss, so a 0.3 V echo is
+  rectified, and the recovery switch, which only an excursion below vss triggers, stays off.
+- distortion_m12db read 1.34 % at ff_hot. The drawn XMlp has its drain node lm on its outer
+  stripes, and at -12 dB lm swings with every positive half, a non-linear load on the pin.
+- release_order read -0.71 ns at tt with 150 fF on az. txd's falling edge comes from an
+  inverter whose input ramps over some 100 ns, and the routed control turns it into az and
+  azb with up to 2.4 ns between them.
+- oxide_stress read 2.136 V at ff_cold, on XMTBPP1 at the first tx rising.
+
+Each needs a change in the drawn input cell or the array, which a further CI run could not
+follow within this work, so the first input cell and array stay, and droop, oxide stress
+and the noise current stand in ``signoff/pending``. The cells of commit d4832de remain in
+the history for the next attempt.

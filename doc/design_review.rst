@@ -264,9 +264,10 @@ Review of the six drawn leaves
 A review of the landed input cell, limiter and filtered vref found five more cases. DR26's
 failing case was run here first, with the droop bench counted from tx falling on the landed
 tree (six extracted cells), and gave 75.9 mV at ff_hot, 85 C, 1.98 V. The others were taken
-from the review's own runs. The fixes changed nilecho_input throughout, gave the control its
-release from the input cell's txd, and put protective nfets on the vgp-side plates of the
-array. The design notes give the steps that failed on the way.
+from the review's own runs. A second input cell answered DR25, DR26 and DR29 on its
+extracted layout (commit d4832de) but broke three rows that the first one meets, so this
+revision keeps the first input cell and the rows stand in ``signoff/pending``. The design
+notes give the attempts and what each broke.
 
 .. list-table::
    :header-rows: 1
@@ -283,23 +284,19 @@ array. The design notes give the steps that failed on the way.
        at 24 dB. The vgp-side outer nfets of the array held 2.2 V while a dropped plate rode
        above vdd. 15 devices were above 2.1 V for 20 ns.
      - serious
-     - Every gate that faces inp, a well or a node below vss is driven from vref, or sits
-       behind a pfet whose gate is on vss. The limiter pair's gate is on vref when on, ties on
-       vref hold the pair gates to their wells when off, the dummy and the bleed are gone,
-       and an nfet with its gate on vdd stands on the plate side of each vgp-side outer nfet.
-     - oxide_stress at every corner, from the stress bench over a burst and a 1 V echo at
-       each gain
+     - Not in this revision. The second input cell drove every gate that faces inp or a well
+       from vref or from behind a pfet with its gate on vss, and protective nfets stood on the
+       array's vgp-side plates. It gave 2.097 V at ff_hot and 2.136 V at ff_cold.
+     - oxide_stress at every corner, from the stress bench; a pending item
    * - DR26
      - The droop rows started 1 us (droop_burst 4 us) after tx falling. Counted from tx
        falling, out moved 75.9 mV, because the limiter's turn-on drew charge from the pin
        after the held gates had opened.
      - serious
-     - Every droop bench counts from tx falling. The control opens the held gates from txd,
-       tx delayed by 0.1 to 0.4 us in the input cell by structure (a long pull-up into a MOS
-       capacitor). In between, the limiter is on at every gain with its clamp node on vss,
-       so the pin is held while the reset and hold gates are still closed. The datasheet's
-       rule for the first microseconds of receive is gone.
-     - droop, droop_burst, droop_skew, droop_mismatch, droop_junctions, from tx falling
+     - Every droop bench now counts from tx falling. The second input cell opened the held
+       gates from a delayed txd while the limiter held the pin, and met droop, but it is not
+       in this revision.
+     - droop, droop_burst, droop_skew, droop_mismatch, droop_junctions; pending items
    * - DR27
      - -12 dB distortion of 2.26 % at the crossed corner fs, 0 C, 1.62 V. The cause is the
        series resistance of both halves' group B tees, not the vgp switch alone.
@@ -317,7 +314,7 @@ array. The design notes give the steps that failed on the way.
    * - DR29
      - The always-on bleed of about 150 kOhm doubled the input cell's noise current at inp.
      - moderate
-     - The bleed is gone. After an echo that the limiter clamps, XMrec shorts the clamp node
-       for a few microseconds, and it is off at small signals.
+     - Not in this revision. The second input cell replaced the bleed by a recovery switch that
+       an echo below vss turns on, and gave 0.293 pA/rtHz at ff_hot.
      - input_noise on the input cell alone, at most 0.3 pA/rtHz at each of its corners, and
-       droop_large_24db with recovery_24db printed
+       recovery_24db printed; a pending item

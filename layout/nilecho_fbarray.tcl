@@ -244,13 +244,13 @@ rect metal3 $inp_bus_left [expr {[lindex $row_y 7] - 4.7}] $inp_bus_right [expr 
 # holder are multi-finger devices (w/l x nf, w per finger), so that a held node
 # sits on their shared inner strips only and carries the least n-diffusion.
 set nfet {}
-foreach {w l} {0.42 0.3  0.5 0.5  0.42 0.15  1 0.5  4 0.15  1 0.15  2 0.15  8 0.15} {
+foreach {w l} {0.42 0.3  0.5 0.5  0.42 0.15  1 0.5  4 0.15  1 0.15} {
     dict set nfet $w/$l [device nfet_01v8 w $w l $l topc 0]
 }
 # At l = 0.15 the kit alternates the poly contacts of a multi-finger device top
 # and bottom. Their metal is left off, so that the strips' met1 passes over the
 # top ones, and a poly bar below joins the fingers.
-foreach {w l nf} {2 0.15 2  5 0.15 2  5 0.15 8  4 0.15 4  10 0.15 8} {
+foreach {w l nf} {2 0.15 2  5 0.15 2  5 0.15 8  4 0.15 4} {
     dict set nfet ${w}/${l}x$nf [device nfet_01v8 w $w l $l nf $nf topc 0 viagate 0]
 }
 set pfet {}
@@ -323,14 +323,10 @@ set p_row {
     p 0.5/0.5 nap mtap azb
     p 1/0.5 nbp mtbp azb
     gap
-    n 5/0.15x8 mpb spb gb
-    n 10/0.15x8 nbp spb vdd
-    n 4/0.15 spa mpa ga
-    n 8/0.15 nap spa vdd
-    n 0.5/0.5 stap mtap az
-    n 1/0.15 nap stap vdd
-    n 1/0.5 mtbp stbp az
-    n 2/0.15 stbp nbp vdd
+    n 5/0.15x8 mpb nbp gb
+    n 4/0.15 nap mpa ga
+    n 0.5/0.5 nap mtap az
+    n 1/0.5 mtbp nbp az
 }
 
 # Devices stand 0.5 um apart, their guard rings joined by li, since rings that
@@ -461,9 +457,8 @@ proc gate_rails {gates order y0 step} {
 
 # BANK FLOOR PLAN
 # The vss spine and the control verticals stand at the far left, then the two
-# device rows: the vgn half above, the vgp half below. The vgp half's row ends
-# 1 um short of the vgp bus, so that no switch device sits under a held bus.
-set x_left -135.0
+# device rows: the vgn half above, the vgp half below.
+set x_left -131.0
 set x_spine [expr {$x_left - 7.5}]
 set y_n -14.0
 set rail_step 0.7
@@ -481,9 +476,7 @@ set n_gate0 [expr {$n_bottom - 1.0}]
 set n_gspan [gate_rails $n_gates $gate_order $n_gate0 $rail_step]
 
 set p_rail_top [expr {$n_gate0 - $rail_step * [llength $gate_order] - 0.6}]
-# The guards' short rails go lowest, which keeps nap and nbp beside the inp shield
-# where they pass under the held buses.
-set p_order {spa spb stap stbp nap nbp mpb mpa mtap mtbp vref - - vgp}
+set p_order {nap nbp mpb mpa mtap mtbp vref - - vgp}
 # the tallest device of the lower row is the wide pfet
 set p_half [dict get [dict get $shape [dict get $pfet 10/0.15]] ring]
 set p_rail0 [expr {$p_rail_top - $rail_step * ([llength $p_order] - 1)}]
@@ -492,7 +485,7 @@ lassign [place_row $p_row $x0 $y_p] p_terms p_gates p_top p_bottom p_end p_well
 set p_span [rails $p_terms $p_order $p_rail0 $rail_step \
     [dict create vgp $bus_x(vgp) nap $bus_x(nap) nbp $bus_x(nbp) vref [list [expr {$x_spine + 1.0}] $bus_x(vgp)]]]
 set p_gate0 [expr {$p_bottom - 1.4}]
-set p_gspan [gate_rails $p_gates [concat $gate_order vdd] $p_gate0 $rail_step]
+set p_gspan [gate_rails $p_gates $gate_order $p_gate0 $rail_step]
 
 # control verticals join the two rows' control rails
 set k 0
@@ -534,12 +527,6 @@ ring_tap $pfet_ring $y_p
 via1 $pfet_ring $y_p
 rect metal2 [expr {$pfet_ring - 1.2}] [expr {$y_p - 0.15}] $pfet_ring [expr {$y_p + 0.15}]
 pin vdd metal2 [expr {$pfet_ring - 1.0}] $y_p
-
-# the plate guards' gate rail, from the pfet ring
-set y_guard [lindex [dict get $p_gspan vdd] 2]
-rect metal1 [expr {$pfet_ring - 0.13}] $y_guard [expr {$pfet_ring + 0.13}] $y_p
-via1 $pfet_ring $y_guard
-rect metal2 [expr {$pfet_ring - 0.16}] [expr {$y_guard - 0.15}] [lindex [dict get $p_gspan vdd] 1] [expr {$y_guard + 0.15}]
 
 # RAILS TO BUSES
 # A rail climbs on met3 at its bus to a spot between two rows' tracks, and

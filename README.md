@@ -5,20 +5,19 @@ SKY130. It gives 24 dB at 5 MHz from the transducer electrode, with at most 12 u
 input noise from 2.5 to 7.5 MHz, in under 0.5 mW (see the results below). An inverter OTA
 with split-capacitor feedback runs on charge held on its two gates, and an auxiliary OTA
 auto-zeroes it during every transmit. The gain steps are 24, 6 and -12 dB. An input cell
-limits the pin at 24 dB, so a near-field echo of 1 V leaves the held bias in place, and
-delays the release of the held gates until the limiter holds the pin.
+limits the pin at 24 dB, so a near-field echo of 1 V leaves the held bias in place.
 
 ```
  inp ──┬─ Ci/2 ─► vgn ◄─ Cf/2 (base, A, B) ─┐     nilecho_fbarray
        ├─ Ci/2 ─► vgp ◄─ Cf/2 (base, A, B) ─┤
       nilecho_input                         │
-      (Rin, discharge, limiter, txd)        │
+      (Rin, discharge, limiter)             │
              vgn, vgp ──► nilecho_ota ──► out ┴──► out (0.5 pF)
              reset gate:  vgn ◄─► vbn     hold gate: vgp ◄─► azo
  nilecho_aux   NMOS-pair OTA, (out - vref) ► azo, on while the hold gate is closed
  nilecho_bias  beta multiplier with start-up ► vbn replica line, vcn, vcp, vbaux
  nilecho_vref  res_high_po divider ► source follower ► RC filter ► vref
- nilecho_ctrl  en, txd, gain[1:0] ► switch phases (sky130_fd_sc_hd cells)
+ nilecho_ctrl  en, tx, gain[1:0] ► switch phases (sky130_fd_sc_hd cells)
 ```
 
 The block's pins, modes, timing rules, supply requirement and electrical characteristics are
@@ -112,11 +111,11 @@ droop_junctions reruns droop with each junction counted once. That item stands i
 `signoff/pending` with its reason. Each row's bench, corners and wording are in
 `signoff/nilecho.limits.toml` and the configurations beside it.
 
-The table in `doc/crossed_corners.md` comes from `make crossed` on the six extracted cells
-with the first version of the input cell, before the release delay, the recovery switch and
-the oxide-stress changes, and was not rerun since. Every row held there except the -12 dB
-echo's distortion at fs, 0 C, 1.62 V (2.26 % against 1 %), which stands in `signoff/pending`
-with its cause.
+Every bench also ran once at eight crossed corners with `make crossed` on the six extracted
+cells, and its generated table is in `doc/crossed_corners.md`. Every row held there except
+the -12 dB echo's distortion at fs, 0 C, 1.62 V (2.26 % against 1 %), which stands in
+`signoff/pending` with its cause. That table and the results above were taken before the
+droop benches counted from tx falling.
 
 The kit's diodes for an isolated p-well's junction to its deep n-well can be neither
 extracted by Magic nor simulated by ngspice on a floating well, so no netlist carries those
