@@ -296,7 +296,8 @@ notes give the attempts and what each broke.
      - Every droop bench now counts from tx falling. The second input cell opened the held
        gates from a delayed txd while the limiter held the pin, and met droop, but it is not
        in this revision.
-     - droop, droop_burst, droop_skew, droop_mismatch, droop_junctions; pending items
+     - droop, droop_skew, droop_mismatch and droop_junctions, pending items, and droop_burst,
+       which the first input cell meets from tx falling (9.4 to 14.5 mV)
    * - DR27
      - -12 dB distortion of 2.26 % at the crossed corner fs, 0 C, 1.62 V. The cause is the
        series resistance of both halves' group B tees, not the vgp switch alone.
