@@ -349,8 +349,9 @@ Gate oxide stress in the input cell
 The ties that held the discharge and limiter gates on their common nodes in receive (XMdt,
 XMlt1, XMlt2) had their gates on azb, az or ga, while their sources follow the negative
 peaks of inp on a 1 V echo at -12 dB, and the limiter pair's gate sat on vdd while the clamp
-held the pin 0.55 V below vss. The review's scan found 15 devices above 2.1 V (DR25). The
-input cell was redesigned around it, as the next note says.
+held the pin 0.55 V below vss. The review's scan found 15 devices above 2.1 V (DR25). A
+second input cell was designed around it (commit d4832de), as the next notes say. It is not
+in this revision.
 
 Distortion at -12 dB at the fs, 0 C crossing
 --------------------------------------------
@@ -395,7 +396,7 @@ The input cell, second version
 Counted from tx falling, the droop bench gave 75.9 mV at ff_hot, 85 C, 1.98 V on the landed
 tree with six extracted cells (DR26). The limiter pair took its channel charge from inp as it
 turned on at tx falling, while the held gates were already open. The second version of
-nilecho_input turns the release into two steps. At tx falling the limiter turns on, at every
+nilecho_input (commit d4832de, not in this revision) turned the release into two steps. At tx falling the limiter turns on, at every
 gain, with its clamp node shorted to vss, so the pin is held through about 1.4 kOhm. The
 control opens the reset and hold gates from txd, which the cell makes from tx by holding
 back its falling edge through a 40 um pull-up into a MOS capacitor, 0.1 to 0.4 us over the
@@ -515,8 +516,8 @@ to every 1.8 V device of the six analog leaves, and saves each terminal's node t
 each gain. A voltage counts as far as it is held for 20 ns. Its first version ran 52 us at a
 2 ns step and took up to 30 minutes a corner on the schematic. It now runs 27 us at a 4 ns
 step, about 7 minutes at ff_hot on the extracted cells, with the same figure, 2.097 V against
-2.1 V (``signoff sim`` of the stress bench at ff_hot). That worst case is the txd inverter at
-the second tx falling: the 20 um pull-up's gate edge takes the capacitor node slow about
+2.1 V (``signoff sim`` of the stress bench at ff_hot, second input cell). That worst case is
+the second input cell's txd inverter at the second tx falling: the 20 um pull-up's gate edge takes the capacitor node slow about
 0.1 V below vss while txd is still high. Driving that pull-up's gate from vss, with the
 pull-down sized to win in transmit, would remove it, but needs its gate rerouted in the
 layout, which was not done here. On a half-edited tree one run at tt also saw the aux's
