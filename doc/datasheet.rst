@@ -110,11 +110,10 @@ Timing rules
 - tx must stay high for at least 3 us after the last cycle of a transmit burst at inp.
 - The gain pins must only change while tx is high or en is low.
 - Counted from tx falling, as the specification words droop, out moves by up to 75.9 mV in
-  the first microsecond of receive at 24 dB (droop bench at ff_hot, 85 C, 1.98 V, six
-  extracted cells), because the limiter's turn-on at tx falling takes charge from inp. The
-  droop row is not met and stands in ``signoff/pending``.
-- Receive may last up to 200 us after tx falls. Apart from that first microsecond, the output
-  then stays within 50 mV of its value at tx falling, at 85 C and either supply limit.
+  the first microsecond of receive at 24 dB (droop bench at ff_hot, 85 C, 1.98 V, CI run
+  of d8d3aaf, six extracted cells), because the limiter's turn-on at tx falling takes
+  charge from inp. The droop row is not met and stands in ``signoff/pending``.
+- Receive may last up to 200 us after tx falls.
 - The aux reads az and azb at the hold gate itself and runs while either half can conduct,
   so its release follows the hold gate by structure. The routed control keeps az falling and
   azb rising within 0.5 ns of each other at its slow and fast corners (aux_release_order),

@@ -293,7 +293,8 @@ notes give the attempts and what each broke.
        falling, out moved 75.9 mV, because the limiter's turn-on drew charge from the pin
        after the held gates had opened.
      - serious
-     - Every droop bench now counts from tx falling. The second input cell opened the held
+     - The droop, droop_burst and droop_skew benches now count from tx falling, as does the
+       junctions bench through the droop deck. The second input cell opened the held
        gates from a delayed txd while the limiter held the pin, and met droop, but it is not
        in this revision.
      - droop, droop_skew, droop_mismatch and droop_junctions, pending items, and droop_burst,
