@@ -1,4 +1,5 @@
 Nilecho bias_start: bias levels and supply current of the bias cell after supply ramps
+.include benches/bench_parts.sp
 
 * Two copies of the bias cell, each loaded as in the block. The first sees a 1 us
 * supply ramp, the second a 100 us ramp. pd is high for the first 1 us and follows
@@ -20,17 +21,6 @@ Bpdb2 pdb2 0 v = v(vdd2) * v(en2)
 Xdut2 vbn2 vcn2 vcp2 vbaux2 pd2 pdb2 vdd2 0 nilecho_bias
 Xload2 vbn2 vcn2 vcp2 vbaux2 vdd2 bias_load
 
-* BLOCK LOADS
-* vbn reaches vgn through the closed reset gate in transmit (Ci/2, M1's gate and the
-* array's tee nodes). vcn and vcp feed the OTA's cascode gate filters, vbaux the aux tail.
-.subckt bias_load vbn vcn vcp vbaux vdd
-Cvgn vbn 0 1.6p
-XRfn vcn vcn_f 0 sky130_fd_pr__res_high_po w=0.35 l=100
-XCfn 0 vcn_f 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41
-XRfp vcp vcp_f 0 sky130_fd_pr__res_high_po w=0.35 l=100
-XCfp vdd vcp_f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=41 ps=41
-XMtail sink vbaux 0 0 sky130_fd_pr__nfet_01v8 w=21 l=2 nf=4 ad=3.045 as=4.567 pd=22.16 ps=33.24
-.ends bias_load
 
 .control
 save i(vdd1) v(vbn2) v(vcn2) v(vcp2) v(vbaux2) i(vdd2)
