@@ -14,8 +14,9 @@ XMpa ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=3 ad=1.45 as=1.09 pd=11.
 * START-UP
 * weak pull-up, 0.3 to 0.9 uA
 XMsp st pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* small, st falls once ng is up and turns the kick device off
-XMsn st ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a copy of XMna, so it can sink the reference current, over three times the pull-up at
+* 0 C and 1.98 V; st sits near vss and XMsk is off once the multiplier runs
+XMsn st ng vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
 XMsk pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBN REPLICA LINE

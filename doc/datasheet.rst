@@ -229,7 +229,7 @@ simulates. The whole block is not drawn yet, so the leaves still add up to more 
      - 600
      - pair and mirror each common-centroid in one row with dummies
    * - nilecho_bias
-     - 1,364
+     - 1,378
      - 2,000
      - PMOS mirrors in half-unit fingers interdigitated, XMna between the two halves of XMnb
    * - nilecho_vref
@@ -269,7 +269,8 @@ isolated p-wells take about 100 um2. The array, the control's die and the input 
 .. figure:: nilecho_bias.png
 
    nilecho_bias. The PMOS mirror row on top, the beta multiplier below it, and the bent
-   resistors at the bottom.
+   resistors at the bottom. The start-up pull-down XMsn and pull-up XMsp are at the right
+   edge.
 
 .. figure:: nilecho_vref.png
 

@@ -546,3 +546,21 @@ Each needs a change in the drawn input cell or the array, which a further CI run
 follow within this work, so the first input cell and array stay, and droop, oxide stress
 and the noise current stand in ``signoff/pending``. The cells of commit d4832de remain in
 the history for the next attempt.
+
+The bias rang at 0 C and 1.98 V
+-------------------------------
+
+With mismatch, the bias cell rang at about 16 MHz at ss, 0 C, 1.98 V: 3 of 16 samples moved
+the bias lines by up to 33.5 mV peak to peak (``signoff sim`` of bias_ripple on the extracted
+bias cell, with the control and vref). At 0 C and 1.98 V the start-up node st rose to 0.56 to
+0.66 V at tt, ss and ff, where it should sit near vss. The pull-up XMsp gives up to 0.9 uA
+there, more than XMsn, then 2/0.5 um on ng, could sink, so st held XMsk half on and the
+start-up path became part of the multiplier's loop. The startup row averages the reference
+current and bias_current reads a final current, so neither could see it.
+
+XMsn is now a copy of XMna's 7.5/2 um finger, which can sink the reference current, 3.5 to
+10 times the pull-up at the five corners and at 0 C, 1.98 V (schematic, without mismatch).
+On the extracted cell, with 16 samples at each of those corners, st sits at 5 to 16 mV and
+the bias lines move by at most 0.06 mV, and the startup row still reads 2.47 uA at ss_cold.
+XMsn hangs below the power-down row, and XMsp moved 0.5 um out to make room, which adds
+14 um2 to the cell.

@@ -261,13 +261,13 @@ forward-bias to the substrate. The design notes give the three steps it took to 
 Review of the six drawn leaves
 ------------------------------
 
-A review of the landed input cell, limiter and filtered vref found five more cases. DR26's
+A review of the landed input cell, limiter and filtered vref found DR25 to DR29. DR26's
 failing case was run here first, with the droop bench counted from tx falling on the landed
-tree (six extracted cells), and gave 75.9 mV at ff_hot, 85 C, 1.98 V. The others were taken
-from the review's own runs. A second input cell answered DR25, DR26 and DR29 on its
-extracted layout (commit d4832de) but broke three rows that the first one meets, so this
-revision keeps the first input cell and the rows stand in ``signoff/pending``. The design
-notes give the attempts and what each broke.
+tree (six extracted cells), and gave 75.9 mV at ff_hot, 85 C, 1.98 V. DR25, DR27, DR28 and
+DR29 were taken from the review's own runs. A second input cell answered DR25, DR26 and
+DR29 on its extracted layout (commit d4832de) but broke three rows that the first one meets,
+so this revision keeps the first input cell and the rows stand in ``signoff/pending``. The
+design notes give the attempts and what each broke.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +320,9 @@ notes give the attempts and what each broke.
        an echo below vss turns on, and gave 0.293 pA/rtHz at ff_hot.
      - input_noise on the input cell alone, at most 0.3 pA/rtHz at each of its corners, and
        recovery_24db printed; a pending item
+   * - DR30
+     - At 0 C and 1.98 V the start-up pull-up outran XMsn, so XMsk stayed half on, and with
+       mismatch the bias rang at about 16 MHz.
+     - serious
+     - XMsn is a copy of XMna's finger.
+     - bias_ripple and bias_ripple_1v98

@@ -146,7 +146,6 @@ place xmdcn sky130_fd_pr__nfet_01v8 20.255 $yb w 1 l 0.15 topc 1 botc 0 viagb 10
 place xmsk sky130_fd_pr__nfet_01v8 22.51 $yb w 1 l 0.5 topc 1 botc 0 viagb 100
 place xmdax sky130_fd_pr__nfet_01v8 24.765 $yb w 1 l 0.15 topc 1 botc 0 viagb 100
 place xmdng sky130_fd_pr__nfet_01v8 28.2 $yb w 1 l 0.15 topc 1 botc 0 viagb 100
-place xmsn sky130_fd_pr__nfet_01v8 30.455 [expr {$yb - 0.5}] w 2 l 0.5 topc 1 botc 0 viagb 100
 foreach {x y_to} {16.315 -1.74  20.035 -1.42  24.985 -1.42  27.98 -1.42} {
     via1 $x $b_mid
     rect metal2 [expr {$x - 0.13}] $b_mid [expr {$x + 0.13}] $y_to
@@ -155,7 +154,7 @@ foreach {x y_to} {16.315 -1.74  20.035 -1.42  24.985 -1.42  27.98 -1.42} {
 foreach x {15.875 17.955 20.475 22.115 24.545 28.42} {
     rect metal1 [expr {$x - 0.115}] $rail [expr {$x + 0.115}] $b_bottom
 }
-rect metal1 14.8 -5.035 29.4 -4.865
+rect metal1 14.8 -5.035 29.8 -4.865
 rect metal1 14.8 -5.035 15.05 -4.295
 
 # pd bar, bridged over XMsk in met2
@@ -173,12 +172,13 @@ rect metal2 22.775 -4.3 23.035 -3.7
 riser 22.905 -4.3 $track(pg)
 reaches pg 22.905
 
-# XMsn gate to XMnp's, source to the rail
-rect metal1 30.34 -3.315 30.57 -1.255
-rect metal1 29.6 -1.485 30.57 -1.255
-rect metal1 30.735 -5.95 30.965 [expr {$yb - 1.655}]
-rect metal1 29.15 -5.95 31.0 -5.78
-rect metal1 29.15 -5.95 29.4 -4.865
+# START-UP PULL-DOWN
+# XMsn, a copy of XMna's finger, hangs below the row beside XMsp. Its gate bar
+# goes up to XMnp's, its source strip to its ring and the ring to the vss rail.
+place xmsn sky130_fd_pr__nfet_01v8 31.4 -7.07 w 7.5 l 2 nf 1 topc 1 botc 0 viagl 100
+rect metal1 30.7 -3.315 30.93 -1.255
+rect metal1 29.6 -1.485 30.93 -1.255
+rect metal1 29.57 -8.0 30.37 -7.6
 
 # ng from XMnp's gate and vbn from XMr1's gate up to their tracks
 riser 27.98 -2.3 $track(ng)
@@ -189,27 +189,29 @@ reaches vbn 16.315
 # START-UP PULL-UP
 # The 20 um long XMsp stands along the right edge. st runs on a met2 line under
 # the row from XMdst and XMsn to XMsp's drain and the gate of XMsk.
-place_turned xmsp sky130_fd_pr__pfet_01v8 34.8 1.7 w 0.42 l 20 viagb 100
+set xsp 35.3
+place_turned xmsp sky130_fd_pr__pfet_01v8 $xsp 1.7 w 0.42 l 20 viagb 100
 set st_y -5.35
-rect metal2 18.265 [expr {$st_y - 0.13}] 34.93 [expr {$st_y + 0.13}]
+rect metal2 18.265 [expr {$st_y - 0.13}] [expr {$xsp + 0.13}] [expr {$st_y + 0.13}]
 via1 18.395 $b_mid
 rect metal2 18.265 $st_y 18.525 $b_mid
 rect metal1 21.2 -3.315 22.68 -3.085
 via1 21.33 -3.2
 rect metal2 21.2 $st_y 21.46 -3.2
-via1 30.06 $st_y
-via1 34.8 -8.445
-rect metal2 34.67 -8.445 34.93 $st_y
+via1 32.545 $st_y
+via1 $xsp -8.445
+rect metal2 [expr {$xsp - 0.13}] -8.445 [expr {$xsp + 0.13}] $st_y
 # pd on to XMsp's gate
 via1 28.74 -3.1
-rect metal2 28.61 -3.23 34.4 -2.97
-via1 34.27 -3.1
+rect metal2 28.61 -3.23 [expr {$xsp - 0.4}] -2.97
+via1 [expr {$xsp - 0.53}] -3.1
 # source to its ring, and the ring to the vdd track
-via1 34.8 11.845
-rect metal2 33.745 11.715 34.93 11.975
-via1 33.875 11.845
-via1 33.875 $track(vdd)
-reaches vdd 33.875
+set xsp_ring [expr {$xsp - 0.925}]
+via1 $xsp 11.845
+rect metal2 [expr {$xsp_ring - 0.13}] 11.715 [expr {$xsp + 0.13}] 11.975
+via1 $xsp_ring 11.845
+via1 $xsp_ring $track(vdd)
+reaches vdd $xsp_ring
 
 # PMOS POWER-DOWN AND CASCODE BIAS
 set yu 9.6
@@ -275,8 +277,8 @@ link {*}$cp_right [lindex $cp_y 1] [lindex $cp_y 2]
 link {*}$cp_left [lindex $cp_y 2] [lindex $cp_y 3]
 rect metal2 24.715 [expr {[lindex $cp_y 0] - 0.13}] 25.085 -10.5
 via1 24.9 [lindex $cp_y 0]
-rect metal1 25.2 -13.495 33.99 -13.245
-rect metal1 33.76 -13.495 33.99 -8.9
+rect metal1 25.2 -13.495 [expr {$xsp - 0.81}] -13.245
+rect metal1 [expr {$xsp - 1.04}] -13.495 [expr {$xsp - 0.81}] -8.9
 
 # vss spine at the left edge, from XRbeta and XRcn up to the vss track
 rect metal1 -14.85 [lindex $cn_y 4] -14.62 $track(vss)

@@ -94,7 +94,7 @@ def test_changed_wiring_is_seen(tmp_path):
     assert leaf_instances(str(swapped), {}) != leaf_instances(os.path.join(ROOT, "cells", "nilecho_lna.sp"), {})
 
 
-# THE STARTUP BENCH'S COPY OF XRBETA
+# THE BENCHES' COPIES OF XRBETA
 def resistor_sizes(path, names):
     with open(path) as handle:
         text = handle.read()
@@ -111,3 +111,9 @@ def test_startup_copies_the_beta_resistor():
     copies = resistor_sizes(os.path.join(ROOT, "benches", "startup.sp"), {"Xrbeta1", "Xrbeta2", "Xrbeta3"})
     assert len(copies) == 3
     assert all(copy == cell["XRbeta"] for copy in copies.values())
+
+
+def test_bias_ripple_copies_the_beta_resistor():
+    cell = resistor_sizes(os.path.join(ROOT, "cells", "nilecho_bias.sp"), {"XRbeta"})
+    copies = resistor_sizes(os.path.join(ROOT, "benches", "bias_ripple.sp"), {"Xrbeta"})
+    assert copies == {"Xrbeta": cell["XRbeta"]}

@@ -115,7 +115,8 @@ Every bench also ran once at eight crossed corners with `make crossed` on the si
 cells, and its generated table is in `doc/crossed_corners.md`. Every row held there except
 the -12 dB echo's distortion at fs, 0 C, 1.62 V (2.26 % against 1 %), which stands in
 `signoff/pending` with its cause. That table and the results above were taken before the
-droop benches counted from tx falling.
+droop benches counted from tx falling and before the bias_ripple bench and its rows were
+added.
 
 The kit's diodes for an isolated p-well's junction to its deep n-well can be neither
 extracted by Magic nor simulated by ngspice on a floating well, so no netlist carries those
