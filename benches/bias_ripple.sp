@@ -32,13 +32,11 @@ meas tran vbn_pp pp v(vbn) from=10u to=20u
 meas tran vcn_pp pp v(vcn) from=10u to=20u
 meas tran vcp_pp pp v(vcp) from=10u to=20u
 meas tran vbaux_pp pp v(vbaux) from=10u to=20u
-meas tran st_avg avg v(xbias.st) from=10u to=20u
+meas tran st_v avg v(xbias.st) from=10u to=20u
 meas tran iref avg vbeta#branch from=10u to=20u
 let ripple_mv = max(max(vbn_pp, vcn_pp), max(vcp_pp, vbaux_pp)) * 1e3
-let st_v = st_avg
 let iref_ua = abs(iref) * 1e6
 echo "ripple_mv = $&ripple_mv"
-echo "st_v = $&st_v"
 echo "iref_ua = $&iref_ua"
 .endc
 .end

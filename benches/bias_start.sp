@@ -21,7 +21,6 @@ Bpdb2 pdb2 0 v = v(vdd2) * v(en2)
 Xdut2 vbn2 vcn2 vcp2 vbaux2 pd2 pdb2 vdd2 0 nilecho_bias
 Xload2 vbn2 vcn2 vcp2 vbaux2 vdd2 bias_load
 
-
 .control
 save i(vdd1) v(vbn2) v(vcn2) v(vcp2) v(vbaux2) i(vdd2)
 tran 10n 130u 0 100n

@@ -552,15 +552,19 @@ The bias rang at 0 C and 1.98 V
 
 With mismatch, the bias cell rang at about 16 MHz at ss, 0 C, 1.98 V: 3 of 16 samples moved
 the bias lines by up to 33.5 mV peak to peak (``signoff sim`` of bias_ripple on the extracted
-bias cell, with the control and vref). At 0 C and 1.98 V the start-up node st rose to 0.56 to
-0.66 V at tt, ss and ff, where it should sit near vss. The pull-up XMsp gives up to 0.9 uA
-there, more than XMsn, then 2/0.5 um on ng, could sink, so st held XMsk half on and the
-start-up path became part of the multiplier's loop. The startup row averages the reference
-current and bias_current reads a final current, so neither could see it.
+bias cell, with the control and vref). In the same runs st rose to 0.56 to 0.66 V at tt, ss
+and ff, 0 C, 1.98 V, where it should sit near vss. The pull-up XMsp gives up to 0.9 uA there
+(ngspice on the schematic decks of ``signoff sim``, with XMsp's drain current saved), more
+than XMsn, then 2/0.5 um on ng, could sink, so st held XMsk half on and the start-up path
+became part of the multiplier's loop. The startup row averages the reference current and
+bias_current reads a final current, so neither could see it.
 
 XMsn is now a copy of XMna's 7.5/2 um finger, which can sink the reference current, 3.5 to
-10 times the pull-up at the five corners and at 0 C, 1.98 V (schematic, without mismatch).
-On the extracted cell, with 16 samples at each of those corners, st sits at 5 to 16 mV and
-the bias lines move by at most 0.06 mV, and the startup row still reads 2.47 uA at ss_cold.
-XMsn hangs below the power-down row, and XMsp moved 0.5 um out to make room, which adds
-14 um2 to the cell.
+10 times the pull-up at the five corners and at 0 C, 1.98 V (the same schematic decks,
+without mismatch). In ``bash .ci/run`` on a clean clone of commit 0229862 (extracted bias
+cell, 16 samples at each of those corners) st sits at 5 to 16 mV, the bias lines move by at
+most 0.06 mV, and the startup row reads 2.47 uA at ss_cold. XMsn hangs below the power-down
+row, and XMsp moved 0.5 um out to make room, which adds 14 um2 to the cell.
+
+The bias_ripple bench first stepped at up to 5 ns, and read 28 mV on the ringing sample
+that a 2 ns step read at 33.5 mV (ngspice on that sample's extracted deck). It steps at 2 ns.

@@ -322,7 +322,7 @@ design notes give the attempts and what each broke.
        recovery_24db printed; a pending item
    * - DR30
      - At 0 C and 1.98 V the start-up pull-up outran XMsn, so XMsk stayed half on, and with
-       mismatch the bias rang at about 16 MHz.
+       mismatch the bias rang.
      - serious
      - XMsn is a copy of XMna's finger.
      - bias_ripple and bias_ripple_1v98

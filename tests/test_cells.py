@@ -106,14 +106,12 @@ def resistor_sizes(path, names):
     return sizes
 
 
-def test_startup_copies_the_beta_resistor():
+@pytest.mark.parametrize("bench, names", [
+    ("startup.sp", {"Xrbeta1", "Xrbeta2", "Xrbeta3"}),
+    ("bias_ripple.sp", {"Xrbeta"}),
+])
+def test_benches_copy_the_beta_resistor(bench, names):
     cell = resistor_sizes(os.path.join(ROOT, "cells", "nilecho_bias.sp"), {"XRbeta"})
-    copies = resistor_sizes(os.path.join(ROOT, "benches", "startup.sp"), {"Xrbeta1", "Xrbeta2", "Xrbeta3"})
-    assert len(copies) == 3
+    copies = resistor_sizes(os.path.join(ROOT, "benches", bench), names)
+    assert set(copies) == names
     assert all(copy == cell["XRbeta"] for copy in copies.values())
-
-
-def test_bias_ripple_copies_the_beta_resistor():
-    cell = resistor_sizes(os.path.join(ROOT, "cells", "nilecho_bias.sp"), {"XRbeta"})
-    copies = resistor_sizes(os.path.join(ROOT, "benches", "bias_ripple.sp"), {"Xrbeta"})
-    assert copies == {"Xrbeta": cell["XRbeta"]}
