@@ -110,9 +110,9 @@ Timing rules
 - tx must stay high for at least 3 us after the last cycle of a transmit burst at inp.
 - The gain pins must only change while tx is high or en is low.
 - Counted from tx falling, as the specification words droop, out moves by up to 75.9 mV in
-  the first microsecond of receive at 24 dB (droop bench at ff_hot, 85 C, 1.98 V, CI run
-  of d8d3aaf, six extracted cells), because the limiter's turn-on at tx falling takes
-  charge from inp. The droop row is not met and stands in ``signoff/pending``.
+  the first microsecond of receive at 24 dB (droop bench at ff_hot, 85 C, 1.98 V, make test
+  on commit 9bad98b, six extracted cells), because the limiter's turn-on at tx falling takes
+  charge from inp.
 - Receive may last up to 200 us after tx falls.
 - The aux reads az and azb at the hold gate itself and runs while either half can conduct,
   so its release follows the hold gate by structure. The routed control keeps az falling and
@@ -128,9 +128,7 @@ ground while the PMOS source sits on vdd. The system supply must meet both rules
 every electrical characteristic in this datasheet to hold.
 
 - From tx falling to the end of receive, vdd must not step or drift by more than 1 mV. At the
-  worst output shift of 7.5 mV per mV, that adds at most 7.5 mV to the droop. The worst droop
-  of any run, 41.5 mV after a rail-to-rail echo at ss with low passives, 85 C, 1.62 V in
-  ``make crossed`` (six extracted cells), then stays under 50 mV.
+  worst output shift of 7.5 mV per mV, that adds at most 7.5 mV to the droop.
 - Supply ripple from 2.5 to 7.5 MHz must stay under 12 uVrms. Referred to the input at -6 dB
   it then adds at most 6 uVrms, which keeps the total input noise under 12 uVrms.
 

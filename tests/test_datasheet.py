@@ -1,6 +1,7 @@
 import pytest
 
-from datasheet import CONFIGS, read_curve, read_table, read_values, replace_block, results_table, row_names, typical
+from datasheet import (CONFIGS, electrical_table, read_curve, read_pending, read_table, read_values, replace_block,
+                       results_table, row_names, status_note, typical)
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,6 +82,29 @@ def test_results_table_lists_every_row(tmp_path):
     text = results_table({config: run if config == "nilecho" else empty for config in CONFIGS})
     assert "| nilecho | noise | at most 12 uV | 10.2 uV | ff_hot | met on the schematic |" in text
     assert len(text.splitlines()) == 4
+
+
+def test_pending_keys_are_first_words(tmp_path):
+    path = write(tmp_path, "pending", "# note\nnilecho:spec:droop   counted from tx falling\n\nwell_junctions  reason\n")
+    assert read_pending(path) == {"nilecho:spec:droop", "well_junctions"}
+
+
+def test_missed_row_says_where_it_stands():
+    assert status_note("met on the schematic", "nilecho:spec:gain", set()) == ""
+    assert "signoff/pending" in status_note("missed on the schematic", "nilecho:spec:droop", {"nilecho:spec:droop"})
+    assert status_note("missed on the schematic", "nilecho:spec:droop", set()) == ". Not met: over the limit"
+
+
+def test_electrical_row_carries_the_note(tmp_path, monkeypatch):
+    table = read_table(write(tmp_path, "table.md", TABLE.replace("10.2 | met", "10.2 | missed")))
+    values = read_values(write(tmp_path, "values.csv", VALUES))
+    runs = {"nilecho": {"table": table, "names": ["gain", "noise"], "values": values}}
+    rows = {"nilecho": {"gain": {"min": 22.5, "unit": "dB"}, "noise": {"max": 12, "unit": "uV"}}}
+    monkeypatch.setattr("datasheet.ELECTRICAL", [("Noise", "open source", "nilecho", "noise", "extracted"),
+                                                 ("Gain", "5 MHz", "nilecho", "gain", "extracted")])
+    text = electrical_table(runs, rows, {"nilecho:spec:noise"})
+    assert "open source. Not met: over the limit, and the row stands in signoff/pending" in text
+    assert "     - 5 MHz\n" in text
 
 
 def test_block_is_replaced_between_markers():

@@ -41,11 +41,11 @@ at each corner. The logic and flow rows run once and judge their own corners.
 |---|---|---|---|---|---|
 | nilecho | gain | at least 22.5, at most 25.5 dB | 23.631 dB | ff_hot | met on the schematic |
 | nilecho | bandwidth | at least 10 MHz | 22.631 MHz | ss_hot | met on the schematic |
-| nilecho | noise | at most 12 uV | 10.785 uV | ff_hot | met on the schematic |
+| nilecho | noise | at most 12 uV | 10.773 uV | ff_hot | met on the schematic |
 | nilecho | settle_steady | at most 20 mV | 7.9337 mV | ss_cold | met on the schematic |
-| nilecho | settle_ramp | at most 20 mV | 3.7259 mV | ss_hot | met on the schematic |
+| nilecho | settle_ramp | at most 20 mV | 3.8338 mV | ss_hot | met on the schematic |
 | nilecho | settle_burst | at most 20 mV | 2.3769 mV | ff_hot | met on the schematic |
-| nilecho | droop | at most 50 mV | 24.142 mV | ss_hot temp=85 vdd=1.62 | met on the schematic |
+| nilecho | droop | at most 50 mV | 75.911 mV | ff_hot temp=85 vdd=1.98 | missed on the schematic |
 | nilecho | rx_power | at most 0.5 mW | 0.28483 mW | tt | met on the schematic |
 | nilecho | model_gain | at most 0.5 dB | 0.0222 dB | ff_cold | met on the schematic |
 | nilecho | standby | at most 2 uA | 0.0045471 uA | ff_hot | met on the schematic (stretch) |
@@ -54,9 +54,9 @@ at each corner. The logic and flow rows run once and judge their own corners.
 | nilecho | stability_main | at least 45 deg | 60.319 deg | ss_cold | met on the schematic |
 | nilecho | stability_aux | at least 45 deg | 79.256 deg | tt | met on the schematic |
 | nilecho | startup | at least 2 uA | 2.4749 uA | ss_cold | met on the schematic |
-| nilecho | gain_mismatch | at least 22.5, at most 25.5 dB | 23.613 dB | tt sample 7 | met on the schematic |
-| nilecho | settle_mismatch | at most 20 mV | 3.7771 mV | tt sample 6 | met on the schematic |
-| nilecho | droop_mismatch | at most 50 mV | 22.718 mV | tt temp=85 sample 14 | met on the schematic |
+| nilecho | gain_mismatch | at least 22.5, at most 25.5 dB | 23.636 dB | tt sample 7 | met on the schematic |
+| nilecho | settle_mismatch | at most 20 mV | 3.7468 mV | tt sample 6 | met on the schematic |
+| nilecho | droop_mismatch | at most 50 mV | 69.736 mV | tt temp=85 sample 9 | missed on the schematic |
 | nilecho | logic_bench | at most 0 count | 0 count | tt | met |
 | nilecho | logic_reset | at most 0 count | 0 count | tt | met |
 | nilecho | flow_violations | at most 0 count | 0 count | tt | met |
@@ -64,37 +64,46 @@ at each corner. The logic and flow rows run once and judge their own corners.
 | nilecho | flow_hold | at least 0 ns | 4.138 ns | tt | met |
 | nilecho | gain_6db | at least 4.5, at most 7.5 dB | 6.2814 dB | ss_cold | met on the schematic |
 | nilecho | gain_m12db | at least -13.5, at most -10.5 dB | -11.506 dB | ff_hot | met on the schematic |
-| nilecho | burst_pin | at least 0.9 V | 0.94181 V | ss_hot | met on the schematic |
-| nilecho | droop_echo | at most 50 mV | 10.711 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
-| nilecho | droop_burst | at most 50 mV | 9.8218 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
-| nilecho | droop_rail | at most 50 mV | 40.107 mV | ss_hot temp=85 vdd=1.62 | met on the schematic |
-| nilecho | rail_pin | at least 200 mV | 294.15 mV | ss_hot temp=85 vdd=1.98 | met on the schematic |
-| nilecho | noise_vref | at most 12 uV | 11.018 uV | ff_hot | met on the schematic |
-| nilecho | echo_pin_m12db | at least 1 V | 1.0419 V | ss_cold | met on the schematic |
+| nilecho | burst_pin | at least 0.9 V | 0.94354 V | ss_hot | met on the schematic |
+| nilecho | droop_echo | at most 50 mV | 10.712 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
+| nilecho | droop_burst | at most 50 mV | 14.516 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
+| nilecho | droop_rail | at most 50 mV | 39.068 mV | ss_hot temp=85 vdd=1.62 | met on the schematic |
+| nilecho | rail_pin | at least 200 mV | 284.06 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
+| nilecho | noise_vref | at most 12 uV | 11.006 uV | ff_hot | met on the schematic |
+| nilecho | echo_pin_m12db | at least 1 V | 1.0418 V | ss_cold | met on the schematic |
 | nilecho | distortion_m12db | at most 1 % | 0.72512 % | ss_hot | met on the schematic |
-| nilecho | droop_large_24db | at most 50 mV | 35.768 mV | ss_hot temp=85 vdd=1.62 | met on the schematic |
-| nilecho | droop_large_6db | at most 50 mV | 6.6722 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
+| nilecho | droop_large_24db | at most 50 mV | 34.617 mV | ss_hot temp=85 vdd=1.62 | met on the schematic |
+| nilecho | droop_large_6db | at most 50 mV | 6.5899 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
 | nilecho | droop_large_m12db | at most 50 mV | 1.794 mV | ff_hot temp=85 vdd=1.98 | met on the schematic |
-| nilecho | droop_skew | at most 50 mV | 23.123 mV | ss_hot azload=150f temp=85 vdd=1.62 | met on the schematic |
+| nilecho | recovery_24db | at most 10 us | 11.668 us | ss_hot | missed on the schematic (stretch) |
+| nilecho | droop_skew | at most 50 mV | 72.928 mV | ff_hot azload=600f temp=85 vdd=1.98 | missed on the schematic |
 | nilecho | release_order | at least 0 ns | 1.92 ns | ff_hot azload=150f temp=85 vdd=1.98 | met on the schematic |
 | nilecho | skew_covered | at least 0.5 ns | 0.76 ns | ff_hot azload=600f temp=85 vdd=1.98 | met on the schematic |
 | nilecho | aux_release_order | at most 0.5 ns | 0.032 ns | tt | met |
 | nilecho | routed_as_simulated | at most 0 count | 0 count | tt | met |
-| nilecho | droop_junctions | at most 50 mV | 24.061 mV | ss_hot temp=85 vdd=1.62 | met on the schematic |
+| nilecho | droop_junctions | at most 50 mV | 76.89 mV | ff_hot temp=85 vdd=1.98 | missed on the schematic |
+| nilecho | oxide_stress | at most 2.1 V | 3.0246 V | ff_cold | missed on the schematic |
+| nilecho | bias_ripple | at most 1 mV | 0.058534 mV | ss_hot sample 16 | met on the schematic |
+| nilecho | bias_ripple_1v98 | at most 1 mV | 0.03578 mV | ss_cold temp=0 vdd=1.98 sample 16 | met on the schematic |
+| nilecho | bias_iref | at least 2 uA | 2.393 uA | ss_cold sample 14 | met on the schematic |
+| nilecho | bias_iref_1v98 | at least 2 uA | 2.4836 uA | ss_cold temp=0 vdd=1.98 sample 14 | met on the schematic |
+| nilecho | bias_st | at most 0.1 V | 0.016341 V | ff_cold sample 5 | met on the schematic (stretch) |
+| nilecho | bias_st_1v98 | at most 0.1 V | 0.016341 V | ff_cold temp=0 vdd=1.98 sample 5 | met on the schematic (stretch) |
 | nilecho | model_bandwidth | at least 10 MHz | 22.54 MHz | ss_hot | met on the schematic |
-| nilecho | model_noise | at most 12 uV | 10.781 uV | ff_hot | met on the schematic |
-| nilecho | model_bandwidth_error | at most 5 % | 0.57063 % | ff_cold | met on the schematic |
-| nilecho | model_noise_error | at most 5 % | 0.05524 % | ff_cold | met on the schematic |
+| nilecho | model_noise | at most 12 uV | 10.769 uV | ff_hot | met on the schematic |
+| nilecho | model_bandwidth_error | at most 5 % | 0.57064 % | ff_cold | met on the schematic |
+| nilecho | model_noise_error | at most 5 % | 0.054884 % | ff_cold | met on the schematic |
 | nilecho | model_gain_6db | at most 0.5 dB | 0.00601 dB | ss_hot | met on the schematic |
 | nilecho | model_gain_m12db | at most 0.5 dB | 0.0304 dB | ss_hot | met on the schematic |
-| nilecho | supply_in_band | at most -6 dB | -6.8038 dB | ss_cold | met on the schematic |
+| nilecho | supply_in_band | at most -6 dB | -6.8047 dB | ss_cold | met on the schematic |
 | nilecho | supply_step | at most 7.5 mV/mV | 7.0736 mV/mV | ss_cold | met on the schematic |
 | nilecho | rx_power_corners | at most 0.5 mW | 0.42729 mW | ff_hot | met on the schematic (stretch) |
 | nilecho | standby_corners | at most 2 uA | 0.0045471 uA | ff_hot | met on the schematic (stretch) |
-| nilecho | droop_corners | at most 50 mV | 27.012 mV | ss_cold | met on the schematic (stretch) |
+| nilecho | droop_corners | at most 50 mV | 83.987 mV | ff_cold | missed on the schematic (stretch) |
 | nilecho_ota | ota_gain | at least 40 dB | 43.169 dB | ss_cold | met |
 | nilecho_fbarray | ratio_24db | at least 23.8, at most 24.4 dB | 24.154 dB | ff_hot | met |
 | nilecho_input | input_blocking | at most 2 uA | 0.73852 uA | ss_cold | met |
+| nilecho_input | input_noise | at most 0.3 pA/rtHz | 0.41664 pA/rtHz | ff_hot | missed |
 | nilecho_aux | aux_offset | at most 8 mV | 2.0745 mV | ss_cold | met |
 | nilecho_bias | bias_current | at least 16 uA | 18.167 uA | ss_cold | met |
 | nilecho_vref | vref_error | at most 30 mV | 0.90636 mV | ff_hot | met |
@@ -103,6 +112,16 @@ at each corner. The logic and flow rows run once and judge their own corners.
 | nilecho_vref | vref_zout | at most 20 kOhm | 10.596 kOhm | ss_cold | met (stretch) |
 
 <!-- end of results -->
+
+The table above comes from `make test` on commit 9bad98b, whose circuit and benches this
+revision keeps. The droop row fails. Counted from tx falling, the switch opening, as the
+specification words droop, out moves by up to 75.9 mV (ff_hot, 85 C, 1.98 V) in the first
+microsecond of receive, because the limiter pair takes its channel charge from inp as it
+turns on at tx falling. droop_mismatch, droop_skew and droop_junctions count from the same
+edge and fail for the same cause; droop_burst counts from tx falling too, 3 us after its
+burst, and holds. droop_echo, droop_rail and the droop_large rows count from 20 us after tx
+falls, once their echo has passed. Every missed row except the printed-only droop_corners
+and recovery_24db stands in `signoff/pending` with its reason.
 
 Noise is from .noise on the receive operating point, held by the bench's inductors, because
 ngspice has no periodic noise analysis. The extraction counts the junctions on vgn and vgp
@@ -114,9 +133,8 @@ droop_junctions reruns droop with each junction counted once. That item stands i
 Every bench also ran once at eight crossed corners with `make crossed` on the six extracted
 cells, and its generated table is in `doc/crossed_corners.md`. Every row held there except
 the -12 dB echo's distortion at fs, 0 C, 1.62 V (2.26 % against 1 %), which stands in
-`signoff/pending` with its cause. That table and the results above were taken before the
-droop benches counted from tx falling and before the bias_ripple bench and its rows were
-added.
+`signoff/pending` with its cause. That table was taken before the droop benches counted
+from tx falling and before the bias_ripple bench and its rows were added.
 
 The kit's diodes for an isolated p-well's junction to its deep n-well can be neither
 extracted by Magic nor simulated by ngspice on a floating well, so no netlist carries those
