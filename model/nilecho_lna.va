@@ -7,46 +7,47 @@ module nilecho_lna(inp, out, vss);
     electrical inp, out, vss;
     electrical inner, state, rate;
 
-    // The defaults are the fit at tt. The model bench fits every corner again.
+    // The defaults are the fit at tt that the Model records hold (make model-records on
+    // commit bacc256). The model bench fits every corner again and passes its own values.
 
     // GAIN SETTING
     parameter integer gain_code = 2 from [0:3];          // gain[1:0]: 0 is -12 dB, 1 is 6 dB, 2 and 3 are 24 dB
 
     // 24 DB SETTING
-    parameter real gain_24 = 15.65 from (0:inf);         // mid-band, V/V, inverting
-    parameter real pole_24 = 130e6 from (0:inf);         // natural frequency of the pole pair, Hz
-    parameter real q_24 = 0.197 from (0:inf);
-    parameter real zero_tau_24 = 1.91e-9;                // numerator 1 + s * zero_tau, s
-    parameter real cin_24 = 4.01e-12 from [0:inf);
-    parameter real rout_24 = 3.59e3 from (0:inf);
+    parameter real gain_24 = 15.63 from (0:inf);         // mid-band, V/V, inverting
+    parameter real pole_24 = 125.0e6 from (0:inf);       // natural frequency of the pole pair, Hz
+    parameter real q_24 = 0.1895 from (0:inf);
+    parameter real zero_tau_24 = 1.996e-9;               // numerator 1 + s * zero_tau, s
+    parameter real cin_24 = 4.199e-12 from [0:inf);
+    parameter real rout_24 = 3.869e3 from (0:inf);
 
     // 6 DB SETTING
     parameter real gain_6 = 2.037 from (0:inf);
-    parameter real pole_6 = 105e6 from (0:inf);
-    parameter real q_6 = 0.531 from (0:inf);
-    parameter real zero_tau_6 = 2.61e-9;
-    parameter real cin_6 = 3.06e-12 from [0:inf);
-    parameter real rout_6 = 715 from (0:inf);
+    parameter real pole_6 = 98.98e6 from (0:inf);
+    parameter real q_6 = 0.532 from (0:inf);
+    parameter real zero_tau_6 = 2.619e-9;
+    parameter real cin_6 = 3.081e-12 from [0:inf);
+    parameter real rout_6 = 765.3 from (0:inf);
 
     // -12 DB SETTING
-    parameter real gain_m12 = 0.2643 from (0:inf);
-    parameter real pole_m12 = 246e6 from (0:inf);
-    parameter real q_m12 = 1.36 from (0:inf);
-    parameter real zero_tau_m12 = -0.657e-9;
-    parameter real cin_m12 = 2.94e-12 from [0:inf);
-    parameter real rout_m12 = 297 from (0:inf);
+    parameter real gain_m12 = 0.2639 from (0:inf);
+    parameter real pole_m12 = 1.677e9 from (0:inf);
+    parameter real q_m12 = 0.1631 from (0:inf);
+    parameter real zero_tau_m12 = -1.134e-9;
+    parameter real cin_m12 = 2.960e-12 from [0:inf);
+    parameter real rout_m12 = 319.6 from (0:inf);
 
     // COMMON
-    parameter real rin = 300e3 from (0:inf);             // input bias resistor
+    parameter real rin = 110.7e3 from (0:inf);           // inp to vss at 100 kHz: Rin with the input cell's bleed
     parameter real vout = 0.9;                           // output level in receive, vref
 
     // INPUT NOISE
-    // The whole LNA's noise, Rin's too, referred to the transducer's open-circuit voltage and
-    // fitted from 2.5 to 7.5 MHz. It sits in series with the pin, so it holds for the source
-    // that it was fitted with and no other.
-    parameter real noise_white = 0.25e-9 from [0:inf);   // V/sqrt(Hz)
-    parameter real noise_flicker = 7.43e-9 from [0:inf); // flicker part at 1 MHz, V/sqrt(Hz)
-    parameter real noise_slope = 0.8 from (0:inf);       // flicker density goes as f^-slope
+    // The whole LNA's noise, Rin's and the bleed's too, referred to the transducer's
+    // open-circuit voltage and fitted from 2.5 to 7.5 MHz. It sits in series with the pin, so
+    // it holds for the source that it was fitted with and no other.
+    parameter real noise_white = 2.945e-9 from [0:inf);  // V/sqrt(Hz)
+    parameter real noise_flicker = 9.887e-9 from [0:inf); // flicker part at 1 MHz, V/sqrt(Hz)
+    parameter real noise_slope = 1.58 from (0:inf);      // flicker density goes as f^-slope
 
     real gain, omega, q, zero_tau, cin, rout;
 
