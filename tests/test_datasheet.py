@@ -92,7 +92,7 @@ def test_pending_keys_are_first_words(tmp_path):
 def test_missed_row_says_where_it_stands():
     assert status_note("met on the schematic", "nilecho:spec:gain", set()) == ""
     assert "signoff/pending" in status_note("missed on the schematic", "nilecho:spec:droop", {"nilecho:spec:droop"})
-    assert status_note("missed on the schematic", "nilecho:spec:droop", set()) == ". Not met: over the limit"
+    assert status_note("missed on the schematic", "nilecho:spec:droop", set()) == ". Not met: outside the limit"
 
 
 def test_electrical_row_carries_the_note(tmp_path, monkeypatch):
@@ -103,7 +103,7 @@ def test_electrical_row_carries_the_note(tmp_path, monkeypatch):
     monkeypatch.setattr("datasheet.ELECTRICAL", [("Noise", "open source", "nilecho", "noise", "extracted"),
                                                  ("Gain", "5 MHz", "nilecho", "gain", "extracted")])
     text = electrical_table(runs, rows, {"nilecho:spec:noise"})
-    assert "open source. Not met: over the limit, and the row stands in signoff/pending" in text
+    assert "open source. Not met: outside the limit, and the row stands in signoff/pending" in text
     assert "     - 5 MHz\n" in text
 
 

@@ -118,8 +118,8 @@ revision keeps. The droop row fails. Counted from tx falling, the switch opening
 specification words droop, out moves by up to 75.9 mV (ff_hot, 85 C, 1.98 V) in the first
 microsecond of receive, because the limiter pair takes its channel charge from inp as it
 turns on at tx falling. droop_mismatch, droop_skew and droop_junctions count from the same
-edge and fail for the same cause; droop_burst counts from tx falling too, 3 us after its
-burst, and holds. droop_echo, droop_rail and the droop_large rows count from 20 us after tx
+edge and fail for the same cause; droop_burst, whose tx falls 3 us after its burst, counts
+from tx falling too and holds. droop_echo, droop_rail and the droop_large rows count from 20 us after tx
 falls, once their echo has passed. Every missed row except the printed-only droop_corners
 and recovery_24db stands in `signoff/pending` with its reason.
 
