@@ -172,10 +172,11 @@ def electrical_table(runs, rows, pending):
         "     - Limit",
         "     - Source",
     ]
+    status = {config: dict(zip(run["names"], (entry["Status"] for entry in run["table"])))
+              for config, run in runs.items()}
     for parameter, condition, config, name, source in ELECTRICAL:
         values = runs[config]["values"].get(name)
-        status = dict(zip(runs[config]["names"], (entry["Status"] for entry in runs[config]["table"])))
-        condition += status_note(status.get(name, ""), f"{config}:spec:{name}", pending)
+        condition += status_note(status[config].get(name, ""), f"{config}:spec:{name}", pending)
         spec = rows[config].get(name)
         if spec is None:
             fail(f"{config} has no row {name}")

@@ -137,8 +137,9 @@ Electrical characteristics
 
 Min and max are taken over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C),
 ss_hot (1.62 V, 85 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 85 C), at the conditions
-given. Typ is the figure at tt where the row has one run there. Every figure comes from the
-run of ``make test`` named in the source column, in ngspice. Extracted means that the six
+given. Typ is the figure at tt where the row has one run there. Every figure comes from
+``make test`` on commit 9bad98b, in ngspice, from the signoff run named in the source
+column. Extracted means that the six
 analog leaves (OTA, feedback array, input, aux, bias and vref) were simulated from their
 extracted layouts (capacitance only), the control from its routed gates, and the top level's
 few wires as estimated loads, since the whole block is not drawn yet. A cell's own rows
@@ -197,9 +198,9 @@ Layout
 
 Each analog leaf is drawn from the kit's device generators by one Magic script, and each
 passes DRC and LVS in its own sign-off configuration, where the area below is measured
-(area_um2 of ``signoff run signoff/CELL.toml``). The control is placed and routed by the
-stock OpenROAD flow on sky130hd, and its routed gates are the ones that every SPICE bench
-simulates. The whole block is not drawn yet, so the leaves still add up to more than one
+(area_um2 of ``signoff run signoff/CELL.toml`` in ``make test`` on commit 9bad98b). The
+control is placed and routed by the stock OpenROAD flow on sky130hd, and its routed gates
+are the ones that every SPICE bench simulates. The whole block is not drawn yet, so the leaves still add up to more than one
 150 um element, mostly because of the array.
 
 .. list-table::
